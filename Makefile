@@ -1,0 +1,37 @@
+# urbsar build and checks
+
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all sim test check signoff clean
+
+all: rtl-cosim rtl-gates build/offset_harness.vvp
+
+include rtl/rtl.mk
+
+# offset testbench harness around the controller
+build/offset_harness.vvp: benches/offset_harness.sv rtl/sar_ctrl.sv
+	@mkdir -p build
+	iverilog -g2012 -s offset_cosim -o $@ $^
+
+# convert a ramp and a sine at tt
+sim: all
+	signoff sim signoff/urbsar.toml convert --corner tt
+	@cat build/signoff/urbsar.sim.convert/spec/convert/tt/post.log
+
+# unit tests of the measurements and the controller testbench
+test: all
+	$(PYTHON) -m pytest -q tests/python
+	$(MAKE) rtl-test
+
+# sign-off of every configuration
+signoff: all
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+check: test signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,34 @@
+* urbsar levels: eight static inputs after calibration under a live tone
+.include converter.inc
+
+.param vdd = 1.2
+.param fin = 977k
+.param tconvert = {tramp + 110 * period}
+.param tlevels = {tconvert - 6 * period}
+.param tstop = {tconvert + 99 * period}
+
+* -1 dBFS near-Nyquist tone during calibration, then the static inputs
+* Each level changes in the middle of the previous conversion's bit trials.
+bsource vsrc 0 v = time < tlevels ? 0.5 + 0.4456 * sin(6.283185307 * fin * time) : v(level)
+vlevel level 0 pwl(0 0.002441
++ {tlevels + 12 * period} 0.002441 {tlevels + 12 * period + 1n} 0.248535
++ {tlevels + 24 * period} 0.248535 {tlevels + 24 * period + 1n} 0.251465
++ {tlevels + 36 * period} 0.251465 {tlevels + 36 * period + 1n} 0.373535
++ {tlevels + 48 * period} 0.373535 {tlevels + 48 * period + 1n} 0.626465
++ {tlevels + 60 * period} 0.626465 {tlevels + 60 * period + 1n} 0.748535
++ {tlevels + 72 * period} 0.748535 {tlevels + 72 * period + 1n} 0.751465
++ {tlevels + 84 * period} 0.751465 {tlevels + 84 * period + 1n} 0.997559)
+
+.tran 1n {tstop}
+
+.control
+* Keep the default trtol. The bridges would lower it to 1 for the whole circuit,
+* which doubles the run time and moved the top plate by under 25 uV.
+set xtrtol=7
+set wr_singlescale
+set wr_vecnames
+save clk rst_n cal_done valid sample vsrc q dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 xdut.top
+run
+wrdata levels.dat clk rst_n cal_done valid sample vsrc q dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 xdut.top
+.endc
+.end

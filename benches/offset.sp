@@ -1,0 +1,64 @@
+* urbsar offset: comparator offset before and after the start-up trim
+* The sampler, the array and the comparator run through the hold path, as in a
+* conversion. A harness around the controller first searches the trip point with
+* the trim at its centre code, then lets the controller calibrate, then searches
+* again with the trim that the controller found. Each search moves every bottom
+* plate in 32 uV steps from the level that was sampled.
+.include ../circuits/comparator.spice
+
+.param vdd = 1.08
+.param period = {1 / 24e6}
+.param tramp = 0.5u
+.param step = 32u
+.param tstop = {tramp + 140 * period}
+
+* supplies and references
+vsupply vdd_source 0 pwl(0 0 {tramp} {vdd})
+rsupply vdd_source vdd 1
+vground vss 0 0
+vcommon vcm_source 0 pwl(0 0 {tramp} 0.5)
+rcommon vcm_source vcm 100
+vinput vin_source 0 pwl(0 0 {tramp} 0.5)
+rinput vin_source vin 200
+
+* search level on the bottom plates, through the tap's source resistance
+bsearch vdac 0 v = 0.5 + step * (1 * (v(s0) > vdd / 2 ? 1 : 0) + 2 * (v(s1) > vdd / 2 ? 1 : 0) + 4 * (v(s2) > vdd / 2 ? 1 : 0) + 8 * (v(s3) > vdd / 2 ? 1 : 0) + 16 * (v(s4) > vdd / 2 ? 1 : 0) + 32 * (v(s5) > vdd / 2 ? 1 : 0) + 64 * (v(s6) > vdd / 2 ? 1 : 0) + 128 * (v(s7) > vdd / 2 ? 1 : 0) + 256 * (v(s8) > vdd / 2 ? 1 : 0) + 512 * (v(s9) > vdd / 2 ? 1 : 0) + 1024 * (v(s10) > vdd / 2 ? 1 : 0) - 1024)
+rsearch_low vdac vrefn 4k
+bsearch_high vdac_high 0 v = v(vdac) + 1 / 32
+rsearch_high vdac_high vrefp 4k
+
+* clock
+vclock clk_source 0 pulse(0 {vdd} {tramp} 300p 300p {period / 2 - 300p} {period})
+rclock clk_source clk 50
+
+* hold path and comparator
+xsampler vin vcm top bp0 bp1 bp2 bp3 bp4 bp5 sample cal conv vdd vss sampler
+xcdac top bp0 bp1 bp2 bp3 bp4 bp5 vrefn vrefp b0 b1 b2 b3 b4 conv vdd vss cdac
+xcomparator top vcm clk cmp_en trim0 trim1 trim2 trim3 trim4 trim5 trim6 q vdd vss comparator
+cq q 0 5f
+
+* harness and controller through d_cosim
+abridge_in [clk q] [dclk dq] bridge_in
+.model bridge_in adc_bridge(in_low = {vdd / 2} in_high = {vdd / 2} rise_delay = 100p fall_delay = 100p)
+aharness [dclk dq] [drst_n dsample dcal dcmp_en dtrim6 dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0 db4 db3 db2 db1 db0
++ ds10 ds9 ds8 ds7 ds6 ds5 ds4 ds3 ds2 ds1 ds0 dphase_untrimmed dphase_trimmed dfinished] null harness
+.model harness d_cosim(simulation = "ivlng" sim_args = ["$ROOT/build/offset_harness.vvp"] delay = 100p)
+abridge_out [drst_n dsample dcal dcmp_en dtrim6 dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0 db4 db3 db2 db1 db0
++ ds10 ds9 ds8 ds7 ds6 ds5 ds4 ds3 ds2 ds1 ds0 dphase_untrimmed dphase_trimmed dfinished]
++ [rst_n sample cal cmp_en trim6 trim5 trim4 trim3 trim2 trim1 trim0 b4 b3 b2 b1 b0
++ s10 s9 s8 s7 s6 s5 s4 s3 s2 s1 s0 phase_untrimmed phase_trimmed finished] bridge_out
+.model bridge_out dac_bridge(out_low = 0 out_high = {vdd} out_undef = {vdd / 2} t_rise = 100p t_fall = 100p)
+
+.tran 1n {tstop}
+
+.control
+* Keep the default trtol. The bridges would lower it to 1 for the whole circuit,
+* which doubles the run time and moved the top plate by under 25 uV.
+set xtrtol=7
+set wr_singlescale
+set wr_vecnames
+save vdac phase_untrimmed phase_trimmed finished q rst_n sample cal cmp_en top
+run
+wrdata offset.dat vdac phase_untrimmed phase_trimmed finished q sample cal cmp_en top
+.endc
+.end

@@ -1,0 +1,30 @@
+* urbsar preamp
+.subckt preamp inp inn outp outn ibias vdd vss
+* Junction areas are left at 0, so the kit's MOS wrapper computes as, ad, ps and pd.
+
+* Tail mirror, 2.3 uA in, 18 uA out
+* mirror input, long for output resistance
+xmd ibias ibias vss vss sg13_lv_nmos w=5u l=2u
+* eight units, wide for 0.16 V headroom at ss
+xmt tail ibias vss vss sg13_lv_nmos w=40u l=2u ng=8
+
+* Input pair
+* The pair is NMOS in weak inversion. At 0.5 V common mode a PMOS pair leaves the tail
+* under 0.1 V at ss and -40 C, while this one leaves it about 0.16 V.
+* 9 uA each at tt, about 21 fF on inp
+xma outn inp tail vss sg13_lv_nmos w=20u l=0.5u ng=4
+* same as xma
+xmb outp inn tail vss sg13_lv_nmos w=20u l=0.5u ng=4
+
+* Loads
+* gm*R about 7, tracks the bias resistor
+xrp vdd outp vss rppd w=0.5u l=78u
+* same as xrp
+xrn vdd outn vss rppd w=0.5u l=78u
+
+* Wires to the latch
+* about 20 um each
+cwoutp outp vss 3f
+* about 20 um
+cwoutn outn vss 3f
+.ends preamp

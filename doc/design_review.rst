@@ -1,0 +1,79 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had no part in it, each working concrete
+cases through it by hand. The table keeps every fault that was shown, with its fix and the run that
+covers it. A second reading of the plan added the last two rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - ss_cold, input 0.7495 V: the second and third MSB trials (tap 16 to 24, 24 to 20) do not
+       settle to 0.25 LSB in 16 ns with 31 off tap switches on each bus, so the code reads 768
+     - serious
+     - Two-level tap mux (four groups of eight), NMOS-only and PMOS-only switches near the rails,
+       string of about 20 kOhm
+     - levels bench inputs within 2 LSB of taps 8, 12, 20 and 24 at every corner; dac_settle bench
+   * - tt: charge injected by the top-plate switch (1.5 to 5 mV) is not seen by a trim made with the
+       switch closed
+     - serious
+     - Each trim bit closes the top switch for one clock, then votes over seven strobes on the
+       floating top plate
+     - convert at tt, levels at every corner, offset bench through the hold path
+   * - Start-up with a live baseband tone: the bottom plates track vin during the search and the
+       current through the top switch looks like 5 to 21 mV of offset
+     - serious
+     - cal keeps the bottom segments open and holds every bottom plate on tap 16
+     - levels bench drives a -1 dBFS near-Nyquist tone during calibration
+   * - The power run with the controller as kit cells takes 27 to 35 CPU-minutes, over the default
+       time-out
+     - serious
+     - The power bench has its own minutes setting and a record of calibration plus two conversions
+     - CI wall time, recorded in the README
+   * - Release 0.2 needs DRC, LVS and extraction of the string, and no locked configuration of kind
+       analog exists to judge them
+     - serious
+     - A second configuration of kind analog is written with the layout
+     - pending until the layout exists
+   * - ff_hot: long-channel switches near the rails leak up to 1.3 uA through an 8 kOhm tap source
+     - moderate
+     - Short channels near the rails, long channels only on middle taps
+     - levels at ff_hot with inputs near both rails; ron bench
+   * - The SNDR budget left out the reference-node kT/C and referred the comparator noise wrongly
+     - moderate
+     - 120 uV each for comparator and reference node, SNDR taken as the median of 200 draws
+     - the model's sndr row (not built yet)
+   * - rst_n released at the end of the supply ramp lets the trim vote at half bias current
+     - moderate
+     - rst_n is held 2 us after the supplies and references are final, and settle_us counts from the
+       end of the ramp, floored at 0
+     - startup bench; levels and convert benches release reset 2 us after the ramp
+   * - The controller at 24 MHz takes 60 to 86 uW ungated, against a 50 uW line
+     - moderate
+     - Clock-gate the select, trim and output banks, and let the one-hot select be the search state
+     - power bench
+   * - A binary trim search leaves up to one step of residual, not half
+     - minor
+     - Seven trim bits, step at most 0.6 mV at every corner
+     - offset bench
+   * - The capacitor weights were listed in the reverse of the bit order
+     - minor
+     - bp_i carries 2^i units for i = 0 to 4, bp5 the dummy
+     - convert and levels benches
+   * - An input at exactly a tap threshold leaves q undecided at the sampling edge, and two tap
+       flip-flops could disagree, selecting two taps or none
+     - serious
+     - q is captured in one flip-flop whose output chooses between two registered candidate tap
+       vectors, so a late decision delays the select but never corrupts it
+     - controller testbench (one-hot check every cycle)
+   * - The reset rule named only vdd, so calibration could run while vcm or vrefh were still
+       rising and lock a wrong trim code
+     - serious
+     - Reset must stay asserted until 2 us after vdd, vrefh, vcm and clk are all final, and the
+       benches follow that rule
+     - levels, convert and offset benches (supplies and references ramp together, reset 2 us later)

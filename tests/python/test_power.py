@@ -1,0 +1,50 @@
+"""Tests of the power measurement"""
+
+import numpy as np
+import pytest
+
+from urbsar.power import average_power
+from urbsar.waves import WaveError
+
+
+def pulsed_table(high, low, duty=0.25, period=1e-6):
+    time = np.linspace(0, 10e-6, 100001)
+    current = np.where((time % period) < duty * period, high, low)
+    return {"time": time, "vdd": np.full_like(time, 1.2), "idd": current}
+
+
+def test_known_average():
+    table = pulsed_table(100e-6, 20e-6)
+    assert average_power(table, "vdd", "idd", 1e-6, 9e-6) == pytest.approx(1.2 * 40e-6, rel=2e-3)
+
+
+def test_window_outside_the_run_fails():
+    with pytest.raises(WaveError):
+        average_power(pulsed_table(1e-6, 0), "vdd", "idd", 5e-6, 20e-6)
+
+
+def test_missing_current_fails():
+    with pytest.raises(WaveError, match="iref"):
+        average_power(pulsed_table(1e-6, 0), "vdd", "iref", 1e-6, 2e-6)
+
+
+def test_replay_keeps_edges_and_levels():
+    from urbsar.powerbench import replay
+
+    time = np.linspace(0, 10e-6, 10001)
+    signal = np.where((time > 3e-6) & (time < 6e-6), 1.2, 0.0)
+    words = replay(time, signal, 0.6, 2e-6).split()
+    points = list(zip(map(float, words[0::2]), words[1::2]))
+    assert points[0] == (0.0, "0")
+    assert points[1][1] == "0" and points[2][1] == "{vdd}"
+    assert points[1][0] == pytest.approx(1e-6, abs=2e-9)
+    assert points[3][0] == pytest.approx(4e-6, abs=2e-9) and points[4][1] == "0"
+    assert len(points) == 5
+
+
+def test_replay_starts_high_when_the_signal_is_high():
+    from urbsar.powerbench import replay
+
+    time = np.linspace(0, 10e-6, 10001)
+    signal = np.where(time < 6e-6, 1.2, 0.0)
+    assert replay(time, signal, 0.6, 2e-6).split()[:2] == ["0", "{vdd}"]

@@ -1,0 +1,1 @@
+"""urbsar measurement and model code."""
