@@ -3,9 +3,14 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim test check signoff clean
+.PHONY: all deps sim test check signoff clean
 
-all: rtl-cosim rtl-gates build/offset_harness.vvp
+all: deps rtl-cosim rtl-gates build/offset_harness.vvp
+
+# Python packages of the measurements
+deps:
+	@$(PYTHON) -c "import numpy, scipy, pytest" 2>/dev/null || \
+	  $(PYTHON) -m pip install --quiet --no-cache-dir numpy scipy pytest
 
 include rtl/rtl.mk
 
@@ -22,7 +27,7 @@ sim: all
 # unit tests of the measurements and the controller testbench
 test: all
 	$(PYTHON) -m pytest -q tests/python
-	$(MAKE) rtl-test
+	$(MAKE) rtl-test rtl-gate-test
 
 # sign-off of every configuration
 signoff: all

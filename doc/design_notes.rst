@@ -2,3 +2,94 @@ Design notes
 ============
 
 Each entry records a design failure met while building the converter, its cause and the fix.
+Figures come from the block testbenches named in each entry, run by hand at the corner given.
+
+Sampler and DAC
+---------------
+
+MSB trials settled to 2.7 to 2.9 LSB instead of 0.25 LSB
+   The first rdac put 8 and 10 um tap switches with long NMOS channels on every middle tap. Their
+   on-channel capacitance (7 fF/um at L = 0.5 um) and junctions made the rdac about 60 % of the
+   load on a tap, and the 24 to 20 step left a tail of about 5 ns (dac_settle, all three corners).
+   The switches are now sized from their tap voltage: NMOS alone below 0.55 V, a long NMOS with a
+   short PMOS up to 0.6 V, PMOS alone above. Drains sit on the shared nodes and the vrefp side is
+   half the width of the vrefn side. The worst error fell to 0.56 LSB at tt, 0.98 LSB at ss_cold and
+   0.40 LSB at ff_hot. It still misses 0.25 LSB, because the array alone loads vrefn with about
+   240 fF behind a tap source of about 5 kOhm at ss_cold, and the switches cannot be made both wide
+   and light at 1.08 V.
+
+Holding idle group nodes at a tap made settling worse
+   Switches that tied an unselected group's node to its middle tap dumped up to 125 mV of charge
+   into the string next to the selected tap when the group turned off, and the ss_cold error at tap
+   24 rose from 1.5 to 2.3 LSB. The hold switches were removed.
+
+Load on vrefn was twice the budget
+   The plan counted only junctions on vrefn. An AC check at tt found 333 fF, 210 fF of it the gate
+   channels of the on cdac switches. The cdac unit switches were shrunk to 0.4 um NMOS at
+   L = 0.3 um and 0.5 um PMOS at L = 0.13 um.
+
+The delay between top-plate and bottom-plate opening was 5.8 ns
+   Four inverters at L = 2 um set the gap. Two inverters at L = 1 um give 0.9 to 1.2 ns over the
+   corners, still above the 0.5 ns minimum.
+
+The sampler's on-resistance varies by 450 Ohm at ss_cold
+   At 1.08 V and -40 C neither device of a transmission gate conducts well near mid-rail, so the
+   sampler's resistance over the input range moves from 32 to 480 Ohm (ron bench). With the 0.85 pF
+   array that is about 390 ps of signal-dependent delay, against 150 ps in the plan. The bootstrapped
+   switch in later work removes it. The tt and ff_hot variations (85 and 35 ps) are within budget.
+
+Comparator
+----------
+
+A PMOS input pair had no headroom
+   At ss_cold a PMOS pair at 0.5 V input needs 0.49 to 0.51 V of gate drive, which leaves the tail
+   under 0.1 V. The preamp uses an NMOS pair in weak inversion, which leaves the tail about 0.16 V.
+
+The tail mirror lost current at ss_cold
+   The diode and the tail sat at different drain voltages at L = 1 um, so the 8:1 mirror gave 6.5:1.
+   At L = 2 um with wider units it gives 7:1 at ss_cold and 8.3:1 at ff_hot.
+
+The trim was not monotonic at its MSB
+   Minimum-size drivers let the varactor control lines follow the integrating nodes, which shrank
+   the large weights, so code 64 tripped several mV below code 63. Each driver is now sized with its
+   bit's weight.
+
+Hysteresis above 0.1 mV
+   A NAND SR latch straight on the StrongARM outputs loaded the losing side according to its previous
+   state. Two inverters now buffer the outputs into a NOR SR latch.
+
+The trim range was 11 mV at ss_cold
+   The varactor length went from 0.13 and 0.16 um to 0.19 um, giving 13.5 mV at ss_cold.
+
+The default reltol gave 1 mV errors at the latch nodes
+   Decisions on 0.1 mV were wrong with reltol = 1e-3. Every run uses reltol = 1e-4, checked against
+   1e-5.
+
+The comparator noise is about twice its budget
+   The preamp's .noise estimate is 193 to 235 uV rms input-referred over the corners, and the latch
+   adds an estimated 80 uV, against 120 uV in the plan's SNDR budget. This is an estimate from
+   .noise, not a transient figure. It leaves the model's SNDR close to its 57 dB limit.
+
+Controller
+----------
+
+One wide output vector lost bits in d_cosim
+   The Icarus bridge of ngspice carries at most 32 bits a port, so with a single 59-bit output vector
+   cal_done never reached the circuit and gave no error. The wrapper splits the outputs into the
+   32-bit select and a 27-bit status vector.
+
+d_cosim added 1 ns to every output
+   Its own output delay defaults to 1 ns. The model card sets delay = 100p.
+
+Icarus reported false unknowns
+   Icarus 13's $isunknown treats any concatenation wider than 32 bits as unknown. The testbench uses
+   a reduction XOR compared with 1'bx.
+
+Testbenches
+-----------
+
+The bridges tightened the time step of the whole converter
+   With any XSPICE device in a circuit ngspice lowers trtol from 7 to 1, which doubled the run time
+   of the whole-converter benches, and the first convert run timed out after 30 minutes. The benches
+   set xtrtol to 7 and a 1 ns time step, which ran 1.8 times faster and moved the top plate by under
+   25 uV over two conversions.

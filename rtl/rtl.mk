@@ -7,7 +7,7 @@ RTL_RUN   := $(RTL_BUILD)/ctl
 CONTROLLER_SOURCES := $(RTL_ROOT)/rtl/sar_ctrl.sv
 COSIM_SOURCES      := $(RTL_ROOT)/rtl/sar_ctrl_cosim.sv $(CONTROLLER_SOURCES)
 
-.PHONY: rtl-cosim rtl-test rtl-gates rtl-gate-test rtl-smoke rtl-power
+.PHONY: rtl-cosim rtl-test rtl-gates rtl-gate-test rtl-smoke
 
 # Build the d_cosim object
 rtl-cosim: $(RTL_BUILD)/sar_ctrl.vvp
@@ -37,10 +37,3 @@ rtl-gate-test: $(RTL_BUILD)/sar_ctrl_gates.v
 # Prove d_cosim in ngspice
 rtl-smoke: $(RTL_BUILD)/sar_ctrl.vvp
 	$(RTL_ROOT)/scripts/cosim_smoke.sh
-
-# Estimate the gates' power
-# About 45 CPU-minutes for calibration and two conversions (86 clocks).
-POWER_CLOCKS ?= 86
-
-rtl-power: $(RTL_BUILD)/sar_ctrl_gates.spice
-	$(RTL_ROOT)/scripts/ctl_power.sh $(POWER_CLOCKS)
