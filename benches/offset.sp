@@ -21,8 +21,10 @@ rcommon vcm_source vcm 100
 vinput vin_source 0 pwl(0 0 {tramp} 0.5)
 rinput vin_source vin 200
 
-* search level on the bottom plates, through the tap's source resistance
-bsearch vdac 0 v = 0.5 + step * (1 * (v(s0) > vdd / 2 ? 1 : 0) + 2 * (v(s1) > vdd / 2 ? 1 : 0) + 4 * (v(s2) > vdd / 2 ? 1 : 0) + 8 * (v(s3) > vdd / 2 ? 1 : 0) + 16 * (v(s4) > vdd / 2 ? 1 : 0) + 32 * (v(s5) > vdd / 2 ? 1 : 0) + 64 * (v(s6) > vdd / 2 ? 1 : 0) + 128 * (v(s7) > vdd / 2 ? 1 : 0) + 256 * (v(s8) > vdd / 2 ? 1 : 0) + 512 * (v(s9) > vdd / 2 ? 1 : 0) + 1024 * (v(s10) > vdd / 2 ? 1 : 0) - 1024)
+* search level on the bottom plates, through the tap's source resistance. The level is a
+* weighted sum of the bridged search bits, so it moves continuously along their 100 ps edges
+* instead of jumping by up to 32 mV in zero time.
+bsearch vdac 0 v = 0.5 + step * (1 * v(s0) + 2 * v(s1) + 4 * v(s2) + 8 * v(s3) + 16 * v(s4) + 32 * v(s5) + 64 * v(s6) + 128 * v(s7) + 256 * v(s8) + 512 * v(s9) + 1024 * v(s10)) / vdd - 1024 * step
 rsearch_low vdac vrefn 4k
 bsearch_high vdac_high 0 v = v(vdac) + 1 / 32
 rsearch_high vdac_high vrefp 4k

@@ -20,7 +20,16 @@ A binary cap_cmim array then resolves the five LSBs between the selected tap and
         dout[9:0], valid, cal_done ─► outside
 ```
 
+## Results
+
+The table below holds every row of the specification with its figure at each corner that ran,
+met or not. All figures come from simulation of the hand-written SPICE netlists (the schematic):
+nothing has been drawn or extracted yet. Rows that are not met, and parts not built yet, stand in
+`signoff/pending` with their best figure and the reason; CI prints that list.
+
 RESULTS_TABLE
+
+CI_TIME
 
 ## Using it
 
