@@ -52,14 +52,17 @@ echo "supply ramps done, measuring the bias line"
 * Final current
 meas tran ifa avg i(vmeasa) from=115u to=120u
 meas tran ifb avg i(vmeasb) from=115u to=120u
-let ok = 1
+* A bias that never starts has not settled within the record: its settling time is then
+* printed as the whole record after its ramp, a lower bound, so that the row fails.
+let offa = 0
+let offb = 0
 if ifa lt 0.5e-6
-  echo "error: bias on the 1 us ramp did not start"
-  let ok = 0
+  echo "the bias on the 1 us ramp did not start; its settling time is the whole record after the ramp"
+  let offa = 1
 end
 if ifb lt 0.5e-6
-  echo "error: bias on the 100 us ramp did not start"
-  let ok = 0
+  echo "the bias on the 100 us ramp did not start; its settling time is the whole record after the ramp"
+  let offb = 1
 end
 * Last sample outside the 5 % band, counted from the end of each ramp
 let outa = abs(i(vmeasa) - ifa) gt 0.05*ifa
@@ -75,16 +78,18 @@ end
 if settle_slow_us lt 0
   let settle_slow_us = 0
 end
+if offa gt 0
+  let settle_fast_us = (120e-6 - 1e-6)*1e6
+end
+if offb gt 0
+  let settle_slow_us = (120e-6 - 100e-6)*1e6
+end
 let settle_us = settle_fast_us
 if settle_slow_us gt settle_us
   let settle_us = settle_slow_us
 end
 let ibias_ua = ifb*1e6
-if ok gt 0
-  print settle_fast_us settle_slow_us ibias_ua
-  print settle_us
-else
-  echo "error: no settling time, the bias stayed off"
-end
+print settle_fast_us settle_slow_us ibias_ua
+print settle_us
 .endc
 .end

@@ -94,6 +94,14 @@ The bridges tightened the time step of the whole converter
    set xtrtol to 7 and a 1 ns time step, which ran 1.8 times faster and moved the top plate by under
    25 uV over two conversions.
 
+The planted start-up fault was no catch
+   With the start-up kick moved to the wrong gate line, the core stays off at ss_cold, and the
+   start-up bench printed an error and no figure. A run with no figure is a crash, not a failed
+   row, so sign-off did not count the fault as caught. A bias that never starts has not settled
+   within the record, so the bench now prints the whole record after the ramp as its settling
+   time (119 us for the 1 us ramp), a lower bound that fails the row; the clean circuit still
+   prints 0 us at ss_cold.
+
 Some offset runs stop with 'Timestep too small' (open)
    The offset bench at ss_cold (40 samples at -40 C and 40 at 85 C) loses runs: 7 of 80 in the
    first run, then 3 of 46 and 4 of 30 in two partial runs with the changes below. ngspice names

@@ -76,4 +76,5 @@ covers it. A second reading of the plan added the last two rows.
      - serious
      - Reset must stay asserted until 2 us after vdd, vrefh, vcm and clk are all final, and the
        benches follow that rule
-     - levels, convert and offset benches (supplies and references ramp together, reset 2 us later)
+     - levels, convert and power benches (vdd, vrefh, vcm and the clock ramp together, rst_n 2 us
+       later); the offset bench, which has no vrefh, releases reset 52 clocks (2.2 us) after its ramp
