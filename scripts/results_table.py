@@ -43,10 +43,10 @@ def read_table(path):
 
 
 def read_values(path):
-    """Values of signoff's values.csv, as {row: {corner: [numbers]}}, with the netlist of each row."""
+    """Values of signoff's values.csv, as {row: {corner: [numbers]}}."""
     if not path.is_file():
         raise TableError(f"{path} is missing: give the spec folder of a signoff run")
-    values, netlists = defaultdict(lambda: defaultdict(list)), defaultdict(set)
+    values = defaultdict(lambda: defaultdict(list))
     with open(path, newline="") as stream:
         for entry in csv.DictReader(stream):
             try:
@@ -58,8 +58,7 @@ def read_values(path):
             if corner is None:
                 raise TableError(f"{path}: unknown corner in {where!r}")
             values[entry["row"]][corner].append(number)
-            netlists[entry["row"]].add(entry["netlist"])
-    return values, netlists
+    return values
 
 
 def cell(numbers):
@@ -81,7 +80,7 @@ def row_names(limits):
 
 def build(folder, run, limits):
     table = read_table(folder / "table.md")
-    values, netlists = read_values(folder / "values.csv")
+    values = read_values(folder / "values.csv")
     names = row_names(limits)
     lines = [BEGIN, "", f"Figures of {run}.", "",
              "| Row | Limit | Unit | " + " | ".join(CORNERS) + " | Judged figure | Status |",
