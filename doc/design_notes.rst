@@ -103,18 +103,19 @@ The planted start-up fault was no catch
    prints 0 us at ss_cold.
 
 Some offset runs stop with 'Timestep too small' (open)
-   The offset bench at ss_cold (40 samples at -40 C and 40 at 85 C) loses runs: 7 of 80 in the
-   first run, then 3 of 46 and 4 of 30 in two partial runs with the changes below. ngspice names
-   no failing device; with its debug output on, one reproducer showed NaN at node vdd. All but two
-   failures fall 1.25 to 1.4 ns after a falling clock edge, while the StrongARM latch regenerates
-   from a near-balanced input, which the bench's 32 uV search provokes; the other two fall during
-   the supply ramp, while the SR latch resolves from its power-up state. A failed sample rerun
-   with almost any change passes, so single reruns prove nothing. Runs of 20 to 46 samples at
-   -40 C each still lost runs with: a 0.5 ns largest step (3 of 46), the default trtol of 1 for
-   XSPICE circuits (4 of 30), KLU (1 of 22), trapezoidal integration (1 of 24) and gmin = 1e-10
-   (1 of 21); a 1 TOhm shunt on every node failed one of the two failed samples it was tried on.
-   None was kept. The trim varactor's gate capacitance over its full swing at ss_cold, -40 C,
-   shows no glitch. One real discontinuity was mended: the search level on the bottom plates
-   summed hard comparisons of the bridged bits and jumped by up to 32 mV in zero time; it is now a
-   weighted sum of the bits. Every sample that finished in these runs is within 0.7 mV after the
-   trim. The row stays pending until the cause is found.
+   The offset bench at ss_cold (40 samples at -40 C and 40 at 85 C) loses runs: 7 of 80 in a
+   signoff sim run on 2026-12-24, then 3 of 41 and 4 of 23 finished runs in two stopped runs with
+   the changes below, and 7 of 80 again in the CI run of commit c94d5ac. ngspice names no failing
+   device; with its debug output on, one reproducer showed NaN at node vdd. Of the 14 failures of
+   the first three runs, all but two fall 1.25 to 1.4 ns after a falling clock edge, while the
+   StrongARM latch regenerates from a near-balanced input, which the bench's 32 uV search provokes;
+   the other two fall during the supply ramp, while the SR latch resolves from its power-up state.
+   A failed sample rerun with almost any change passes, so single reruns prove nothing. Runs of 21
+   to 41 samples, nearly all at -40 C, each still lost runs with: a 0.5 ns largest step (3 of 41),
+   the default trtol of 1 for XSPICE circuits (4 of 23), KLU (1 of 22), trapezoidal integration (1
+   of 24) and gmin = 1e-10 (1 of 21); a 1 TOhm shunt on every node failed one of the two failed
+   samples it was tried on. None was kept. The trim varactor's gate capacitance over its full swing
+   at ss_cold, -40 C, shows no glitch. One real discontinuity was mended: the search level on the
+   bottom plates summed hard comparisons of the bridged bits and jumped by up to 32 mV in zero
+   time; it is now a weighted sum of the bits. Every sample that finished in these runs is within
+   0.7 mV after the trim. The row stays pending until the cause is found.
