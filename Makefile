@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps sim test check signoff clean
+.PHONY: all deps sim test check signoff crossings clean
 
 all: deps rtl-cosim rtl-gates build/offset_harness.vvp
 
@@ -37,6 +37,12 @@ signoff: all
 	done
 
 check: test signoff
+
+# block benches at the crossings of the specification's ranges, outside CI
+CROSSINGS := ss_hot,ff_hot_low,ss_cold_fast_passives,ff_cold_slow_passives
+crossings: all
+	signoff sim signoff/crossings/urbsar.toml dac_settle ron startup comparator_char \
+	  --corner $(CROSSINGS) -j $(shell nproc) --out build/crossings
 
 clean:
 	rm -rf build

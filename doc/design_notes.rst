@@ -18,6 +18,41 @@ MSB trials settled to 2.7 to 2.9 LSB instead of 0.25 LSB
    240 fF behind a tap source of about 5 kOhm at ss_cold, and the switches cannot be made both wide
    and light at 1.08 V.
 
+The MSB trials still left 0.98 LSB at ss_cold
+   The dac_settle bench read the top plate 16 ns after each select edge and found 0.98 LSB at
+   ss_cold. The comparator decides later than that. A select reaches the rdac 0.26 ns after the
+   rising edge, the strobe follows the falling edge by 0.11 to 0.25 ns, and the preamp lags the top
+   plate by its time constant of 0.74 to 1.29 ns, so the decision falls 19.5 ns (ss_cold) to 19.9 ns
+   (ff_hot) after the select edge. scripts/decision_timing.py reads these delays from the levels
+   waveforms of each corner, and the bench now measures there, over trials 2 to 5 on both sides of
+   mid-rail. At that instant the rdac of release 0.1 still left 0.47 LSB at tap 20 at ss_cold (with
+   an early estimate of 18.7 ns for the instant). The levers were weighed at ss_cold with that
+   instant (dac_settle, signoff sim, 2026-12-24, schematic):
+
+   - PMOS tap switches in n-wells tied to their tap: 0.37 LSB (tap 20), tap 12 unchanged at 0.35;
+   - the group switches' PMOS tied the same way as well: 0.35 LSB, now at tap 12;
+   - a 16 kOhm string in place of 20 kOhm, alone: 0.26 LSB (tap 20);
+   - both: 0.11 LSB.
+
+   The PMOS body effect at mid-rail slowed the dead band around taps 18 to 22, and the string's
+   tap resistance set every trial, with an exponential weight. Both changes were kept. The rppd
+   unit went from 2.5 x 5.8 um to 2.8 x 5.2 um, which keeps 14.6 um2 of area and so its matching,
+   and the string now draws about 12 uW more at tt. Every PMOS switch of the mux sits in an
+   n-well of its own, tied to its far node, whose junction capacitance the extracted layout carries.
+   At the measured instants the worst error is 0.037 LSB at tt, 0.086 LSB at ss_cold (tap 12) and
+   0.013 LSB at ff_hot (dac_settle, signoff sim, 2026-12-24, schematic). The unit capacitor and the
+   sampler's bottom switches were left as they were, because the array reaches vrefn only in
+   series with the top-plate parasitic, so a smaller unit changes the load little, and a narrower
+   sampler would add to its signal-dependent delay.
+
+   The first trial moves the bottom plates from the input to tap 16 and is printed apart
+   (first_low_lsb, first_high_lsb, first_share). Its error at the decision instant is 2.4 LSB at
+   ss_cold for a 0.5 V input distance, a share of 0.46 % of that distance, and it cannot flip a
+   decision, because the plates approach tap 16 from the side of the input. It is not counted in
+   msb_settling. Note that the controller on kit cells adds its clock-to-output delay to the
+   select delay of the RTL model, and the ss_cold margin (0.086 against 0.25 LSB) covers about
+   2 ns of it.
+
 Holding idle group nodes at a tap made settling worse
    Switches that tied an unselected group's node to its middle tap dumped up to 125 mV of charge
    into the string next to the selected tap when the group turned off, and the ss_cold error at tap

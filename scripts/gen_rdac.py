@@ -10,9 +10,12 @@ GROUP = 8
 GROUPS = TAPS // GROUP
 OUTPUT = pathlib.Path(__file__).resolve().parent.parent / "circuits" / "rdac.spice"
 
-# rppd unit, about 0.63 kOhm and 14.5 um2
-UNIT_W = "2.5u"
-UNIT_L = "5.8u"
+# rppd unit, about 0.5 kOhm and 14.6 um2
+# The string's resistance sets the MSB settling at ss_cold: 16 kOhm in place of 20 kOhm
+# cut the worst trial error about threefold for 12 uW more. The area keeps the unit's
+# matching at 0.4 %.
+UNIT_W = "2.8u"
+UNIT_L = "5.2u"
 
 # Tap switches on the vrefn side, by tap node: (first tap, nmos, pmos), where a
 # device is (w in um, l, ng) or None. Every fF on a tap, group node or bus is
@@ -78,7 +81,8 @@ def scaled(sizes, scale):
 
 
 def switch_lines(name, far, near, gate_n, gate_p, sizes):
-    # Drain on the near side, which is the inner diffusion when ng is even.
+    # Drain on the near side, which is the inner diffusion when ng is even. Each PMOS sits
+    # in its own n-well tied to its far node, which removes the body effect at mid-rail.
     nmos, pmos = sizes
     lines = []
     if nmos:
@@ -86,7 +90,7 @@ def switch_lines(name, far, near, gate_n, gate_p, sizes):
         lines.append(f"x{name}n {near} {gate_n} {far} vss sg13_lv_nmos w={w:g}u l={l} ng={ng}")
     if pmos:
         w, l, ng = pmos
-        lines.append(f"x{name}p {near} {gate_p} {far} vdd sg13_lv_pmos w={w:g}u l={l} ng={ng}")
+        lines.append(f"x{name}p {near} {gate_p} {far} {far} sg13_lv_pmos w={w:g}u l={l} ng={ng}")
     return lines
 
 

@@ -89,7 +89,7 @@ code appears on dout with a one-clock valid pulse at the start of the next conve
 
 | Folder | Contents |
 |---|---|
-| circuits/ | one hand-written SPICE subcircuit per block, and the parents comparator.spice and urbsar.spice |
+| circuits/ | one SPICE subcircuit per block, and the parents comparator.spice and urbsar.spice. Every file is hand-written except rdac.spice, which scripts/gen_rdac.py writes from its tables of switch sizes (edit the script, then run it) |
 | rtl/ | the SAR controller and its d_cosim wrapper |
 | benches/ | ngspice testbenches, each printing the figures that the specification's rows judge |
 | urbsar/ | Python measurements used by the benches |
