@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all deps sim test check signoff crossings clean
 
-all: deps rtl-cosim rtl-gates build/offset_harness.vvp
+all: deps rtl-cosim rtl-gates build/offset_harness.vvp build/layout/rdac.gds
 
 # Python packages of the measurements
 deps:
@@ -13,6 +13,7 @@ deps:
 	  $(PYTHON) -m pip install --quiet --no-cache-dir numpy scipy pytest
 
 include rtl/rtl.mk
+include layout/layout.mk
 
 # offset testbench harness around the controller
 build/offset_harness.vvp: benches/offset_harness.sv rtl/sar_ctrl.sv

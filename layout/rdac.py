@@ -1,0 +1,499 @@
+# rdac layout
+
+import re
+import sys
+from collections import defaultdict
+
+import klayout.db as db
+
+NETLIST = globals().get("netlist", "circuits/rdac.spice")
+OUTPUT = globals().get("output", "build/layout/rdac.gds")
+TOP = "rdac"
+
+LAYERS = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
+          "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0),
+          "via3": (49, 0), "m4": (50, 0), "m3label": (30, 25), "m3pin": (30, 2), "salblock": (28, 0)}
+
+# Placement and routing grid, um
+GAP = 0.5            # between device footprints in a row
+WELL_GAP = 2.2       # extra gap between n-wells on different nets (NW.b1 1.8)
+TAP_EVERY = 12.0     # substrate and well ties, well inside LU.a and LU.b (20 um)
+TRACK_PITCH = 0.5
+TRACK_WIDTH = 0.24   # 0.24 um of Metal3 carries about 0.2 mA, the string needs 50 uA
+TRACK_END = 0.3
+CLEAR = 0.9          # first track below or above a row's pins
+ROW_GAP = 2.0
+SLOT_PITCH = 0.6
+UNIT_SPACE = 0.5     # between the rppd units' SalBlock (Sal.b 0.42)
+
+
+def fail(message):
+    """Stop with a non-zero status, which sys.exit(text) does not give under klayout -r."""
+    print(f"rdac: {message}", file=sys.stderr)
+    raise SystemExit(1)
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def number(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+    match = re.fullmatch(r"([-+\d.eE]+)(meg|[fpnumk])?", text.strip().lower())
+    if not match:
+        fail(f"cannot read the value {text}")
+    return float(match[1]) * scale.get(match[2] or "", 1.0)
+
+
+# Netlist
+
+def read_subckts(path):
+    lines = []
+    for raw in open(path).read().splitlines():
+        line = raw.split("$")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    subckts, current = {}, None
+    for line in lines:
+        words = line.split()
+        if words[0].lower() == ".subckt":
+            pins = [w for w in words[2:] if "=" not in w]
+            params = dict(w.split("=", 1) for w in words[2:] if "=" in w)
+            current = subckts[words[1]] = {"pins": pins, "params": params, "body": []}
+        elif words[0].lower() == ".ends":
+            current = None
+        elif current is not None:
+            current["body"].append(words)
+    return subckts
+
+
+def flatten(subckts, name, nets, params, prefix, devices, skipped):
+    local = dict(subckts[name]["params"], **params)
+    mapping = dict(zip(subckts[name]["pins"], nets))
+
+    def net(node):
+        return mapping.get(node, prefix + node)
+
+    def value(text):
+        text = text.strip("{}'")
+        return local.get(text, text) if text in local else text
+
+    for words in subckts[name]["body"]:
+        kind = words[0][0].lower()
+        if kind == "c":
+            skipped.append(prefix + words[0])
+            continue
+        if kind != "x":
+            fail(f"cannot draw element {words[0]} in {name}")
+        values = {k: value(v) for k, v in (w.split("=", 1) for w in words[1:] if "=" in w)}
+        plain = [w for w in words[1:] if "=" not in w]
+        if number(values.get("m", "1")) != 1:
+            fail(f"{prefix + words[0]} has m={values['m']}; draw repeated instances instead")
+        model, nodes = plain[-1], [net(node) for node in plain[:-1]]
+        if model in subckts:
+            flatten(subckts, model, nodes, values, prefix + words[0] + "_", devices, skipped)
+        elif model in ("sg13_lv_nmos", "sg13_lv_pmos"):
+            devices.append({"name": prefix + words[0], "model": model, "d": nodes[0], "g": nodes[1],
+                            "s": nodes[2], "b": nodes[3], "w": number(values["w"]) * 1e6,
+                            "l": number(values["l"]) * 1e6, "ng": int(values.get("ng", 1))})
+        elif model == "rppd":
+            devices.append({"name": prefix + words[0], "model": model, "a": nodes[0], "b": nodes[1],
+                            "bulk": nodes[2], "w": number(values["w"]) * 1e6, "l": number(values["l"]) * 1e6})
+        else:
+            fail(f"no drawing for model {model} of {prefix + words[0]}")
+
+
+# Layout helpers
+
+class Drawing:
+    def __init__(self):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.layout.technology_name = "sg13g2"
+        self.top = self.layout.create_cell(TOP)
+        self.layers = {key: self.layout.layer(*spec) for key, spec in LAYERS.items()}
+        self.variants = {}
+
+    def box(self, layer, x1, y1, x2, y2):
+        self.top.shapes(self.layers[layer]).insert(
+            db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2))))
+
+    def pcell(self, name, params):
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.variants:
+            cell = self.layout.create_cell(name, "SG13_dev", params)
+            if cell is None:
+                fail(f"the kit's PCell {name} is not available (KLAYOUT_PATH?)")
+            self.variants[key] = cell
+        return self.variants[key]
+
+    def boxes(self, cell, layer):
+        found, shapes = [], cell.begin_shapes_rec(self.layers[layer])
+        while not shapes.at_end():
+            if shapes.shape().is_box():
+                found.append(shapes.shape().dbox.transformed(shapes.dtrans()))
+            shapes.next()
+        return found
+
+
+class Element:
+    """A device or tie in a row, drawn with its pins facing the row's channel (local y < 0)."""
+
+    def __init__(self, kind):
+        self.kind = kind
+        self.shapes, self.pins, self.cell = [], [], None
+        self.left = self.right = self.top = self.height = self.x = 0.0
+        self.bottom = -0.31
+
+
+def mos_element(drawing, device):
+    params = {"w": f"{device['w']:g}u", "l": f"{device['l']:g}u", "ng": str(device["ng"])}
+    cell = drawing.pcell("nmos" if device["model"].endswith("nmos") else "pmos", params)
+    active = max(drawing.boxes(cell, "activ"), key=lambda b: b.area())
+    stripes = sorted({(b.left, b.right) for b in drawing.boxes(cell, "m1") if b.height() >= active.height() - 1e-6})
+    fingers = drawing.boxes(cell, "poly")
+    if len(stripes) != device["ng"] + 1 or abs(active.left) > 1e-6 or abs(active.bottom) > 1e-6:
+        fail(f"unexpected PCell geometry for {device['name']}")
+    element = Element("mos")
+    element.cell, height = cell, active.height()
+
+    # source and drain stripes, via to Metal2 at the channel end
+    for index, (left, right) in enumerate(stripes):
+        centre = (left + right) / 2
+        element.shapes += [("m1", centre - 0.145, 0, centre + 0.145, 0.29),
+                           ("via1", centre - 0.095, 0.05, centre + 0.095, 0.24)]
+        element.pins.append((device["s"] if index % 2 == 0 else device["d"], centre, 0.145))
+
+    # gate fingers joined on the far side, contacted beside the device
+    right = max(f.right for f in fingers)
+    element.shapes += [("poly", -0.52, height + 0.12, right, height + 0.42),
+                       ("cont", -0.45, height + 0.19, -0.29, height + 0.35),
+                       ("m1", -0.525, height + 0.115, -0.215, height + 0.425),
+                       ("via1", -0.465, height + 0.175, -0.275, height + 0.365)]
+    element.pins.append((device["g"], -0.37, height + 0.27))
+    element.left, element.right, element.top = -0.525, active.right + 0.18, height + 0.425
+    element.height = height
+    return element
+
+
+def tie_element(kind, net):
+    element = Element(kind)
+    element.shapes = [("activ", 0, 0, 0.4, 0.4), ("cont", 0.12, 0.12, 0.28, 0.28),
+                      ("m1", 0.045, 0.045, 0.355, 0.355), ("via1", 0.105, 0.105, 0.295, 0.295)]
+    if kind == "ptap":
+        element.shapes.append(("psd", -0.18, -0.18, 0.58, 0.58))
+    element.pins = [(net, 0.2, 0.2)]
+    element.left, element.right, element.top = -0.18, 0.58, 0.58
+    element.height = 0.4
+    return element
+
+
+class Row:
+    """Elements side by side; mirrored rows face their channel upwards."""
+
+    def __init__(self, name, channel, mirrored):
+        self.name, self.channel, self.mirrored = name, channel, mirrored
+        self.elements, self.wells, self.y = [], [], 0.0
+
+    def place(self, element, gap=GAP):
+        cursor = self.elements[-1].x + self.elements[-1].right + gap if self.elements else 0.0
+        element.x = snap(cursor - element.left)
+        self.elements.append(element)
+        return element
+
+    def end(self):
+        return self.elements[-1].x + self.elements[-1].right if self.elements else 0.0
+
+    def to_global(self, x, y):
+        return x, (self.y - y if self.mirrored else self.y + y)
+
+    def extent(self):
+        """Lowest and highest local y of the row."""
+        return min(e.bottom for e in self.elements), max(e.top for e in self.elements)
+
+
+def build_rows(drawing, devices, groups):
+    """P row and N row of each group."""
+    rows = []
+    for group in range(groups):
+        members = [d for d in devices if d["model"] != "rppd" and d["group"] == group]
+        members.sort(key=lambda d: d["order"])
+        prow = Row(f"p{group}", f"p{group}", False)
+        nrow = Row(f"n{group}", f"n{group}", True)
+
+        # PMOS in runs that share a well and its bulk net, the supply's run first
+        pmos = [d for d in members if d["model"].endswith("pmos")]
+        rank = {}
+        for device in pmos:
+            rank.setdefault(device["b"], 0 if device["b"] == "vdd" else len(rank) + 1)
+        pmos.sort(key=lambda d: (rank[d["b"]], d["order"]))
+        run_start, last_bulk, last_tie = None, None, None
+        for device in pmos:
+            if device["b"] != last_bulk or prow.end() - last_tie > TAP_EVERY:
+                if last_bulk is not None and device["b"] != last_bulk:
+                    prow.wells.append((run_start, len(prow.elements)))
+                    run_start = None
+                gap = WELL_GAP if last_bulk is not None and device["b"] != last_bulk else GAP
+                prow.place(tie_element("ntap", device["b"]), gap)
+                run_start = len(prow.elements) - 1 if run_start is None else run_start
+                last_bulk, last_tie = device["b"], prow.end()
+            prow.place(mos_element(drawing, device))
+        if run_start is not None:
+            prow.wells.append((run_start, len(prow.elements)))
+
+        # NMOS with substrate ties between them
+        last_tie = None
+        for device in [d for d in members if d["model"].endswith("nmos")]:
+            if last_tie is None or nrow.end() - last_tie > TAP_EVERY:
+                nrow.place(tie_element("ptap", "vss"))
+                last_tie = nrow.end()
+            nrow.place(mos_element(drawing, device))
+        nrow.place(tie_element("ptap", "vss"))
+        rows += [row for row in (prow, nrow) if row.elements]
+    return rows
+
+
+def string_units(resistors):
+    """Order the string, give each unit a position and its two head nets (bottom, top)."""
+    ends = defaultdict(list)
+    for unit in resistors:
+        ends[unit["a"]].append(unit)
+        ends[unit["b"]].append(unit)
+    start = "vrefl" if "vrefl" in ends else next(n for n, u in ends.items() if len(u) == 1)
+    chain, node = [], start
+    while True:
+        following = [u for u in ends[node] if all(u is not c for c, _ in chain)]
+        if not following:
+            break
+        unit = following[0]
+        chain.append((unit, node))
+        node = unit["b"] if unit["a"] == node else unit["a"]
+    if len(chain) != len(resistors):
+        fail("the rppd units do not form one string")
+
+    # Two interleaved halves, the second running back, so each unit lies beside
+    # its mirror in the string (u and n - 1 - u) and a linear gradient's bow is about
+    # halved. Every strap then spans two pitches: the straps carry the string
+    # current, so they must add the same resistance to each unit.
+    count, placed = len(chain), []
+    for index, (unit, low) in enumerate(chain):
+        high = unit["b"] if unit["a"] == low else unit["a"]
+        position = 2 * index + 1 if index < count // 2 else 2 * (count - index)
+        # Odd taps meet at the top heads, even taps at the bottom heads.
+        bottom, top = (low, high) if index % 2 == 0 else (high, low)
+        placed.append((position, unit, bottom, top))
+    return placed, count
+
+
+def assign_groups(devices, taps, groups):
+    """Group of each device, and its place in the rows: select logic and group enables
+    first, then the switches, so the group nodes stay short."""
+    size = taps // groups
+    for order, device in enumerate(devices):
+        if device["model"] == "rppd":
+            continue
+        nets = [device[t] for t in "dgs"]
+        switch = int(any(re.fullmatch(r"(gn|gp)\d+", n) for n in nets))
+        tap = [int(m[2]) for n in nets if (m := re.fullmatch(r"(sel|selb|selt)(\d+)", n))]
+        own = [int(m[2]) for n in nets if (m := re.match(r"(gn|gp|en|enb|any)(\d+)", n))]
+        if tap:
+            device["group"], device["order"] = min(tap) // size, (switch, min(tap), order)
+        elif own:
+            device["group"], device["order"] = own[0], (switch, taps, order)
+        else:
+            fail(f"cannot tell the group of {device['name']}")
+
+
+def main():
+    subckts = read_subckts(NETLIST)
+    ports = subckts[TOP]["pins"]
+    devices, skipped = [], []
+    flatten(subckts, TOP, ports, {}, "", devices, skipped)
+    taps = len([p for p in ports if re.fullmatch(r"sel\d+", p)])
+    nets = {n for d in devices for k, n in d.items() if k in "dgsab" or k == "bulk"}
+    groups = len([n for n in nets if re.fullmatch(r"gn\d+", n)])
+    print(f"rdac: {len(devices)} devices from {NETLIST}, {taps} taps in {groups} groups; "
+          f"left out {len(skipped)} wire-load capacitors")
+    for device in devices:
+        if device["model"].endswith("nmos") and device["b"] != "vss":
+            fail(f"{device['name']} has its bulk on {device['b']}, which needs an isolated p-well")
+        if device["model"] == "rppd" and device["bulk"] != "vss":
+            fail(f"{device['name']} has its bulk on {device['bulk']}")
+    assign_groups(devices, taps, groups)
+
+    drawing = Drawing()
+    resistors = [d for d in devices if d["model"] == "rppd"]
+    units, count = string_units(resistors)
+    rows = build_rows(drawing, devices, groups)
+
+    # String with a shorted dummy at each end, pins on the heads
+    sizes = {(u["w"], u["l"]) for _, u, _, _ in units}
+    if len(sizes) != 1:
+        fail("string units differ in size")
+    width, length = sizes.pop()
+    unit_cell = drawing.pcell("rppd", {"w": f"{width:g}u", "l": f"{length:g}u"})
+    heads = sorted(drawing.boxes(unit_cell, "m1"), key=lambda b: b.bottom)
+    low_head, high_head = heads[0], heads[-1]
+    unit_pitch = snap(max(b.width() for b in drawing.boxes(unit_cell, "salblock")) + UNIT_SPACE)
+    string = [(0, None, "vss", "vss")] + [(p, u, b, t) for p, u, b, t in units] + [(count + 1, None, "vss", "vss")]
+    width_all = max(max(r.end() for r in rows), (count + 2) * unit_pitch)
+    string_x0 = snap((width_all - (count + 2) * unit_pitch) / 2)
+
+    # Pins by channel: (net, x, string side or row, position or (element, local y))
+    pins = defaultdict(list)
+    for position, unit, bottom, top in string:
+        centre = string_x0 + position * unit_pitch + low_head.center().x
+        pins["top"].append((top, centre, "string_top", position))
+        pins["bottom"].append((bottom, centre, "string_bottom", position))
+    for row in rows:
+        for element in row.elements:
+            for net, x, y in element.pins:
+                pins[row.channel].append((net, element.x + x, row, (element, y)))
+
+    order = ["top", "bottom"] + [r.channel for r in rows]
+    index = {name: i for i, name in enumerate(order)}
+
+    # Metal4 verticals for nets that reach more than one channel
+    reach = defaultdict(set)
+    for channel, found in pins.items():
+        for pin in found:
+            reach[pin[0]].add(index[channel])
+    slots = {}
+    taken = defaultdict(list)
+    for net in sorted((n for n in reach if len(reach[n]) > 1), key=lambda n: (-(max(reach[n]) - min(reach[n])), n)):
+        xs = sorted(p[1] for c in order for p in pins[c] if p[0] == net)
+        target = xs[len(xs) // 2]
+        span = (min(reach[net]), max(reach[net]))
+        best = None
+        for step in range(int(width_all / SLOT_PITCH) + 1):
+            x = snap(SLOT_PITCH * (step + 1))
+            if any(not (span[1] < a or b < span[0]) for a, b in taken[x]):
+                continue
+            if best is None or abs(x - target) < abs(best - target):
+                best = x
+        taken[best].append(span)
+        slots[net] = best
+
+    # Tracks: left-edge packing of each net's span in its channel
+    tracks = {}
+    for channel in order:
+        spans = defaultdict(list)
+        for pin in pins[channel]:
+            spans[pin[0]].append(pin[1])
+        intervals = []
+        for net, xs in spans.items():
+            xs = xs + ([slots[net]] if net in slots else [])
+            intervals.append((min(xs) - TRACK_END, max(xs) + TRACK_END, net))
+        lanes = []
+        for left, right, net in sorted(intervals):
+            for lane in lanes:
+                if lane[-1][1] + TRACK_END <= left:
+                    lane.append((left, right, net))
+                    break
+            else:
+                lanes.append([(left, right, net)])
+        tracks[channel] = lanes
+        print(f"rdac: channel {channel}: {len(spans)} nets on {len(lanes)} tracks")
+
+    # Stack from the top: channel, string, channel, then each group's rows
+    track_y = {}
+
+    def lay_tracks(channel, first_y, direction):
+        for lane_index, lane in enumerate(tracks[channel]):
+            for left, right, net in lane:
+                track_y[channel, net] = snap(first_y + direction * lane_index * TRACK_PITCH)
+        return snap(first_y + direction * max(len(tracks[channel]) - 1, 0) * TRACK_PITCH)
+
+    last = lay_tracks("top", 0.0, -1)
+    string_y = snap(last - CLEAR - high_head.center().y)
+    last = lay_tracks("bottom", string_y + low_head.center().y - CLEAR, -1)
+    bottom = last
+    for row in rows:
+        low, high = row.extent()
+        if not row.mirrored:
+            row.y = snap(bottom - ROW_GAP - high)
+            bottom = lay_tracks(row.channel, row.y - CLEAR, -1)
+        else:
+            last = lay_tracks(row.channel, bottom - 2 * TRACK_PITCH, -1)
+            row.y = snap(last - CLEAR)
+            bottom = row.y - high
+
+    # Draw rows
+    for row in rows:
+        for element in row.elements:
+            for layer, x1, y1, x2, y2 in element.shapes:
+                gx1, gy1 = row.to_global(element.x + x1, y1)
+                gx2, gy2 = row.to_global(element.x + x2, y2)
+                drawing.box(layer, gx1, gy1, gx2, gy2)
+            if element.cell is not None:
+                trans = db.DTrans(db.DTrans.M0 if row.mirrored else db.DTrans.R0, db.DVector(element.x, row.y))
+                drawing.top.insert(db.DCellInstArray(element.cell.cell_index(), trans))
+        for first, past in row.wells:
+            members = row.elements[first:past]
+            x1 = members[0].x - 0.31
+            x2 = max(e.x + (e.right - 0.18 if e.kind == "mos" else 0.4) for e in members) + 0.31
+            top = max(e.height for e in members) + 0.31
+            drawing.box("nwell", *row.to_global(x1, -0.31), *row.to_global(x2, top))
+
+    # Draw the string
+    for position, unit, bottom_net, top_net in string:
+        x = string_x0 + position * unit_pitch
+        drawing.top.insert(db.DCellInstArray(unit_cell.cell_index(), db.DTrans(db.DVector(x, string_y))))
+        for head in (low_head, high_head):
+            cx, cy = x + head.center().x, string_y + head.center().y
+            drawing.box("via1", cx - 0.095, cy - 0.095, cx + 0.095, cy + 0.095)
+        if unit is None:
+            # tie the dummy's heads together as well, so it stays shorted on its own
+            drawing.box("m1", x + low_head.left, string_y + low_head.bottom, x + low_head.left + 0.3,
+                        string_y + high_head.top)
+
+    # Stubs in Metal2 from each pin to its track
+    def stub(x, y_pin, y_track):
+        drawing.box("m2", x - 0.1, min(y_pin, y_track) - 0.145, x + 0.1, max(y_pin, y_track) + 0.145)
+        drawing.box("via2", x - 0.095, y_track - 0.095, x + 0.095, y_track + 0.095)
+
+    for channel in order:
+        for net, x, where, extra in pins[channel]:
+            if where == "string_top":
+                y_pin = string_y + high_head.center().y
+            elif where == "string_bottom":
+                y_pin = string_y + low_head.center().y
+            else:
+                element, y_local = extra
+                y_pin = where.to_global(0, y_local)[1]
+            stub(x, y_pin, track_y[channel, net])
+
+    # Tracks in Metal3, and the verticals in Metal4
+    for channel in order:
+        for lane in tracks[channel]:
+            for left, right, net in lane:
+                y = track_y[channel, net]
+                drawing.box("m3", left, y - TRACK_WIDTH / 2, right, y + TRACK_WIDTH / 2)
+    for net, x in slots.items():
+        ys = [track_y[c, net] for c in order if (c, net) in track_y]
+        for y in ys:
+            drawing.box("via3", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        drawing.box("m4", x - 0.12, min(ys) - 0.145, x + 0.12, max(ys) + 0.145)
+
+    # Port labels on their tracks
+    for port in ports:
+        found = [(c, lane) for c in order for lane in tracks[c] for seg in lane if seg[2] == port]
+        if not found:
+            fail(f"port {port} has no wire")
+        channel = found[0][0]
+        left, right, _ = next(seg for seg in found[0][1] if seg[2] == port)
+        y = track_y[channel, port]
+        where = db.DTrans(db.DVector(snap((left + right) / 2), y))
+        drawing.top.shapes(drawing.layers["m3label"]).insert(db.DText(port, where))
+        drawing.box("m3pin", left, y - TRACK_WIDTH / 2, right, y + TRACK_WIDTH / 2)
+
+    box = drawing.top.dbbox()
+    drawing.layout.write(OUTPUT)
+    print(f"rdac: wrote {OUTPUT}, {box.width():.1f} x {box.height():.1f} um = {box.area():.0f} um2")
+
+
+main()
