@@ -26,5 +26,6 @@ for (layer, datatype), colour, dither in STYLE:
     props.transparent = True
     view.insert_layer(view.end_layers(), props)
 view.zoom_fit()
-view.save_image(PNG, 720, 570)
+box = view.active_cellview().layout().top_cell().dbbox()
+view.save_image(PNG, 720, max(240, round(720 * box.height() / box.width()) + 40))
 print(f"plot_rdac: wrote {PNG}")

@@ -24,6 +24,7 @@ TRACK_END = 0.3
 CLEAR = 0.9          # first track below or above a row's pins
 ROW_GAP = 2.0
 SLOT_PITCH = 0.6
+BUSES = r"g[np]\d+|vrefn|vrefp"   # long analog tracks, kept a track apart from others
 UNIT_SPACE = 0.5     # between the rppd units' SalBlock (Sal.b 0.42)
 
 
@@ -199,11 +200,19 @@ class Row:
         self.name, self.channel, self.mirrored = name, channel, mirrored
         self.elements, self.wells, self.y = [], [], 0.0
 
-    def place(self, element, gap=GAP):
-        cursor = self.elements[-1].x + self.elements[-1].right + gap if self.elements else 0.0
-        element.x = snap(cursor - element.left)
+    def place(self, element, gap=GAP, at=None):
+        """Pack element after the last one, or centre it on at when that lies further right."""
+        x = self.next_x(element, gap, at)
+        element.x = snap(x)
         self.elements.append(element)
         return element
+
+    def next_x(self, element, gap=GAP, at=None):
+        cursor = self.elements[-1].x + self.elements[-1].right + gap if self.elements else 0.0
+        x = cursor - element.left
+        if at is not None:
+            x = max(x, at - (element.left + element.right) / 2)
+        return x
 
     def end(self):
         return self.elements[-1].x + self.elements[-1].right if self.elements else 0.0
@@ -216,45 +225,58 @@ class Row:
         return min(e.bottom for e in self.elements), max(e.top for e in self.elements)
 
 
+def fill_row(drawing, row, devices):
+    """Place devices at their targets, PMOS in wells of their bulk net, ties within TAP_EVERY."""
+    well, last_ptap, last_ntap = None, None, None
+
+    def close_well():
+        nonlocal well
+        if well is not None:
+            row.wells.append((well[1], len(row.elements)))
+            well = None
+
+    for device in devices:
+        element = mos_element(drawing, device)
+        reach = row.next_x(element, GAP, device["x"]) + element.right
+        if device["model"].endswith("pmos"):
+            if well is None or device["b"] != well[0]:
+                close_well()
+                row.place(tie_element("ntap", device["b"]), WELL_GAP if row.wells else GAP, device["x"])
+                well, last_ntap = (device["b"], len(row.elements) - 1), row.end()
+            elif reach - last_ntap > TAP_EVERY:
+                row.place(tie_element("ntap", device["b"]), GAP, device["x"])
+                last_ntap = row.end()
+        else:
+            close_well()
+            if last_ptap is None or reach - last_ptap > TAP_EVERY:
+                row.place(tie_element("ptap", "vss"), GAP, device["x"])
+                last_ptap = row.end()
+        row.place(element, GAP, device["x"])
+    close_well()
+    if last_ptap is not None:
+        row.place(tie_element("ptap", "vss"))
+
+
 def build_rows(drawing, devices, groups):
-    """P row and N row of each group."""
-    rows = []
-    for group in range(groups):
-        members = [d for d in devices if d["model"] != "rppd" and d["group"] == group]
-        members.sort(key=lambda d: d["order"])
-        prow = Row(f"p{group}", f"p{group}", False)
-        nrow = Row(f"n{group}", f"n{group}", True)
-
-        # PMOS in runs that share a well and its bulk net, the supply's run first
-        pmos = [d for d in members if d["model"].endswith("pmos")]
-        rank = {}
-        for device in pmos:
-            rank.setdefault(device["b"], 0 if device["b"] == "vdd" else len(rank) + 1)
-        pmos.sort(key=lambda d: (rank[d["b"]], d["order"]))
-        run_start, last_bulk, last_tie = None, None, None
-        for device in pmos:
-            if device["b"] != last_bulk or prow.end() - last_tie > TAP_EVERY:
-                if last_bulk is not None and device["b"] != last_bulk:
-                    prow.wells.append((run_start, len(prow.elements)))
-                    run_start = None
-                gap = WELL_GAP if last_bulk is not None and device["b"] != last_bulk else GAP
-                prow.place(tie_element("ntap", device["b"]), gap)
-                run_start = len(prow.elements) - 1 if run_start is None else run_start
-                last_bulk, last_tie = device["b"], prow.end()
-            prow.place(mos_element(drawing, device))
-        if run_start is not None:
-            prow.wells.append((run_start, len(prow.elements)))
-
-        # NMOS with substrate ties between them
-        last_tie = None
-        for device in [d for d in members if d["model"].endswith("nmos")]:
-            if last_tie is None or nrow.end() - last_tie > TAP_EVERY:
-                nrow.place(tie_element("ptap", "vss"))
-                last_tie = nrow.end()
-            nrow.place(mos_element(drawing, device))
-        nrow.place(tie_element("ptap", "vss"))
-        rows += [row for row in (prow, nrow) if row.elements]
-    return rows
+    """Rows from the top: select logic and switches of the lower groups, the string, then
+    switches and select logic of the upper groups. Switches face the string."""
+    above, below = [], []
+    for band, rows in ((0, above), (1, below)):
+        members = [d for d in devices if d["model"] != "rppd" and (d["group"] >= groups // 2) == band]
+        members.sort(key=lambda d: (d["x"], d["model"], d["name"]))
+        logic = [Row(f"logic_p{band}", f"logic_p{band}", False), Row(f"logic_n{band}", f"logic_n{band}", True)]
+        switches = [Row(f"switch_p{band}", f"switch_p{band}", band == 1),
+                    Row(f"switch_n{band}", f"switch_n{band}", band == 1)]
+        for row in logic:
+            kind = row.name.split("_")[1][0] + "mos"
+            fill_row(drawing, row, [d for d in members if not d["switch"] and d["model"].endswith(kind)])
+        # group switches go with the few NMOS, as the PMOS row is full
+        fill_row(drawing, switches[0], [d for d in members if d["switch"] == "tap" and d["model"].endswith("pmos")])
+        fill_row(drawing, switches[1], [d for d in members if d["switch"] == "group"
+                                        or d["switch"] == "tap" and d["model"].endswith("nmos")])
+        switches = [row for row in switches if row.elements]
+        rows += logic + switches if band == 0 else switches + logic
+    return above, below
 
 
 def string_units(resistors):
@@ -289,21 +311,44 @@ def string_units(resistors):
     return placed, count
 
 
-def assign_groups(devices, taps, groups):
-    """Group of each device, and its place in the rows: select logic and group enables
-    first, then the switches, so the group nodes stay short."""
-    size = taps // groups
-    for order, device in enumerate(devices):
+def assign_targets(devices, tap_x):
+    """Group and target x of each device: a switch sits under its tap, and the select logic
+    beside the switches it drives. A group switch sits at the end of its group nearest the
+    middle of the string, where vrefn and vrefp run across, or in the middle of a group that
+    has both NMOS and PMOS tap switches, whose group nodes then run in two rows."""
+    group_x, select_x, select_group, kinds = defaultdict(list), defaultdict(list), {}, defaultdict(set)
+    middle = (min(tap_x.values()) + max(tap_x.values())) / 2
+    for device in devices:
         if device["model"] == "rppd":
             continue
+        buses = [int(device[t][2:]) for t in "ds" if re.fullmatch(r"g[np]\d+", device[t])]
+        taps = [device[t] for t in "ds" if device[t] in tap_x]
+        device["switch"] = ("tap" if taps else "group") if buses else ""
+        if buses and taps:
+            device["group"], device["x"] = buses[0], tap_x[taps[0]]
+            group_x[buses[0]].append(device["x"])
+            kinds[buses[0]].add(device["model"])
+            select = int(re.sub(r"\D", "", device["g"]))
+            select_x[select].append(device["x"])
+            select_group[select] = buses[0]
+    for device in devices:
+        if device["model"] == "rppd" or "x" in device:
+            continue
         nets = [device[t] for t in "dgs"]
-        switch = int(any(re.fullmatch(r"(gn|gp)\d+", n) for n in nets))
-        tap = [int(m[2]) for n in nets if (m := re.fullmatch(r"(sel|selb|selt)(\d+)", n))]
+        select = [int(m[2]) for n in nets if (m := re.fullmatch(r"(sel|selb|selt)(\d+)", n))]
         own = [int(m[2]) for n in nets if (m := re.match(r"(gn|gp|en|enb|any)(\d+)", n))]
-        if tap:
-            device["group"], device["order"] = min(tap) // size, (switch, min(tap), order)
+        if select:
+            device["group"] = select_group[min(select)]
+            device["x"] = sum(select_x[min(select)]) / len(select_x[min(select)])
+        elif own and device["switch"]:
+            device["group"] = own[0]
+            ends = (min(group_x[own[0]]), max(group_x[own[0]]))
+            device["x"] = min(ends, key=lambda x: abs(x - middle))
+            if len(kinds[own[0]]) > 1:
+                device["x"] = sum(group_x[own[0]]) / len(group_x[own[0]])
         elif own:
-            device["group"], device["order"] = own[0], (switch, taps, order)
+            device["group"] = own[0]
+            device["x"] = sum(group_x[own[0]]) / len(group_x[own[0]])
         else:
             fail(f"cannot tell the group of {device['name']}")
 
@@ -323,12 +368,10 @@ def main():
             fail(f"{device['name']} has its bulk on {device['b']}, which needs an isolated p-well")
         if device["model"] == "rppd" and device["bulk"] != "vss":
             fail(f"{device['name']} has its bulk on {device['bulk']}")
-    assign_groups(devices, taps, groups)
 
     drawing = Drawing()
     resistors = [d for d in devices if d["model"] == "rppd"]
     units, count = string_units(resistors)
-    rows = build_rows(drawing, devices, groups)
 
     # String with a shorted dummy at each end, pins on the heads
     sizes = {(u["w"], u["l"]) for _, u, _, _ in units}
@@ -340,8 +383,20 @@ def main():
     low_head, high_head = heads[0], heads[-1]
     unit_pitch = snap(max(b.width() for b in drawing.boxes(unit_cell, "salblock")) + UNIT_SPACE)
     string = [(0, None, "vss", "vss")] + [(p, u, b, t) for p, u, b, t in units] + [(count + 1, None, "vss", "vss")]
+    string_x0 = 0.0
+
+    # Rows: select logic, then switches under the taps they connect
+    tap_x = defaultdict(list)
+    for position, unit, bottom, top in units:
+        for net in (bottom, top):
+            tap_x[net].append(string_x0 + position * unit_pitch + low_head.center().x)
+    tap_x = {net: sum(xs) / len(xs) for net, xs in tap_x.items()}
+    assign_targets(devices, tap_x)
+    above, below = build_rows(drawing, devices, groups)
+    rows = above + below
+    for row in rows:
+        print(f"rdac: row {row.name}: {len(row.elements)} elements, {row.end():.1f} um")
     width_all = max(max(r.end() for r in rows), (count + 2) * unit_pitch)
-    string_x0 = snap((width_all - (count + 2) * unit_pitch) / 2)
 
     # Pins by channel: (net, x, string side or row, position or (element, local y))
     pins = defaultdict(list)
@@ -354,7 +409,7 @@ def main():
             for net, x, y in element.pins:
                 pins[row.channel].append((net, element.x + x, row, (element, y)))
 
-    order = ["top", "bottom"] + [r.channel for r in rows]
+    order = [r.channel for r in above] + ["top", "bottom"] + [r.channel for r in below]
     index = {name: i for i, name in enumerate(order)}
 
     # Metal4 verticals for nets that reach more than one channel
@@ -362,20 +417,27 @@ def main():
     for channel, found in pins.items():
         for pin in found:
             reach[pin[0]].add(index[channel])
+    def analog(net):
+        return re.fullmatch(BUSES + r"|t\d+|vrefl|vrefh", net) is not None
+
+    # analog nets first, with two slots either side kept free
     slots = {}
     taken = defaultdict(list)
-    for net in sorted((n for n in reach if len(reach[n]) > 1), key=lambda n: (-(max(reach[n]) - min(reach[n])), n)):
+    for net in sorted((n for n in reach if len(reach[n]) > 1),
+                      key=lambda n: (not analog(n), -(max(reach[n]) - min(reach[n])), n)):
         xs = sorted(p[1] for c in order for p in pins[c] if p[0] == net)
         target = xs[len(xs) // 2]
         span = (min(reach[net]), max(reach[net]))
         best = None
         for step in range(int(width_all / SLOT_PITCH) + 1):
             x = snap(SLOT_PITCH * (step + 1))
-            if any(not (span[1] < a or b < span[0]) for a, b in taken[x]):
+            near = [snap(x + k * SLOT_PITCH) for k in ((-2, -1, 0, 1, 2) if analog(net) else (0,))]
+            if any(not (span[1] < a or b < span[0]) for n in near for a, b in taken[n]):
                 continue
             if best is None or abs(x - target) < abs(best - target):
-                best = x
-        taken[best].append(span)
+                best, best_near = x, near
+        for x in best_near:
+            taken[x].append(span)
         slots[net] = best
 
     # Tracks: left-edge packing of each net's span in its channel
@@ -388,18 +450,24 @@ def main():
         for net, xs in spans.items():
             xs = xs + ([slots[net]] if net in slots else [])
             intervals.append((min(xs) - TRACK_END, max(xs) + TRACK_END, net))
-        lanes = []
+        buses, lanes = [], []
         for left, right, net in sorted(intervals):
-            for lane in lanes:
+            spaced = re.fullmatch(BUSES, net) is not None
+            for lane in (buses if spaced else lanes):
                 if lane[-1][1] + TRACK_END <= left:
                     lane.append((left, right, net))
                     break
             else:
-                lanes.append([(left, right, net)])
-        tracks[channel] = lanes
-        print(f"rdac: channel {channel}: {len(spans)} nets on {len(lanes)} tracks")
+                (buses if spaced else lanes).append([(left, right, net)])
 
-    # Stack from the top: channel, string, channel, then each group's rows
+        # leave an empty track beside each bus track, and between the string's straps
+        if channel in ("top", "bottom"):
+            tracks[channel] = [lane for strap in buses + lanes for lane in (strap, [])]
+        else:
+            tracks[channel] = [lane for bus in buses for lane in (bus, [])] + lanes
+        print(f"rdac: channel {channel}: {len(spans)} nets on {len(tracks[channel])} tracks")
+
+    # Stack from the top: the upper rows, channel, string, channel, the lower rows
     track_y = {}
 
     def lay_tracks(channel, first_y, direction):
@@ -408,11 +476,7 @@ def main():
                 track_y[channel, net] = snap(first_y + direction * lane_index * TRACK_PITCH)
         return snap(first_y + direction * max(len(tracks[channel]) - 1, 0) * TRACK_PITCH)
 
-    last = lay_tracks("top", 0.0, -1)
-    string_y = snap(last - CLEAR - high_head.center().y)
-    last = lay_tracks("bottom", string_y + low_head.center().y - CLEAR, -1)
-    bottom = last
-    for row in rows:
+    def lay_row(row, bottom):
         low, high = row.extent()
         if not row.mirrored:
             row.y = snap(bottom - ROW_GAP - high)
@@ -421,6 +485,16 @@ def main():
             last = lay_tracks(row.channel, bottom - 2 * TRACK_PITCH, -1)
             row.y = snap(last - CLEAR)
             bottom = row.y - high
+        return bottom
+
+    bottom = 0.0
+    for row in above:
+        bottom = lay_row(row, bottom)
+    last = lay_tracks("top", bottom - 2 * TRACK_PITCH, -1)
+    string_y = snap(last - CLEAR - high_head.center().y)
+    bottom = lay_tracks("bottom", string_y + low_head.center().y - CLEAR, -1)
+    for row in below:
+        bottom = lay_row(row, bottom)
 
     # Draw rows
     for row in rows:
