@@ -53,6 +53,19 @@ The MSB trials still left 0.98 LSB at ss_cold
    select delay of the RTL model, and the ss_cold margin (0.086 against 0.25 LSB) covers about
    2 ns of it.
 
+The first drawn rdac missed the MSB settling at ss_cold
+   The first layout routed every net through Metal3 channels with one track per net, and its
+   extraction put 14 to 49 fF of wiring on each tap node and up to 60 fF on the group nodes gn2 and
+   gp2, against the 5 fF that the schematic had estimated for a group node. With it the worst trial
+   error rose from 0.086 to 0.41 LSB at ss_cold (tap 20), 0.20 LSB at tt and 0.11 LSB at ff_hot
+   (dac_settle, signoff sim, 2026-12-24, extracted). Removing the tap-node wiring from that
+   netlist gave 0.22 LSB, removing the group-node wiring 0.27 LSB, and a 14 kOhm string 0.25 LSB
+   (the same bench run by hand on edited copies of the extraction). The layout now places each
+   tap switch under its own tap, puts the group switches where the buses run, and leaves an empty
+   track beside the buses and group nodes. The tap nodes carry 8 to 18 fF, gn2 and gp2 45 and
+   39 fF, and the worst error is 0.18 LSB at ss_cold, 0.085 LSB at tt and 0.040 LSB at ff_hot
+   (dac_settle, signoff sim, 2026-12-24, extracted), so the string stays at 16 kOhm.
+
 Holding idle group nodes at a tap made settling worse
    Switches that tied an unselected group's node to its middle tap dumped up to 125 mV of charge
    into the string next to the selected tap when the group turned off, and the ss_cold error at tap
