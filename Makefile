@@ -9,11 +9,12 @@ all: deps rtl-cosim rtl-gates build/offset_harness.vvp build/layout/rdac.gds
 
 # Python packages of the measurements
 deps:
-	@$(PYTHON) -c "import numpy, scipy, pytest" 2>/dev/null || \
-	  $(PYTHON) -m pip install --quiet --no-cache-dir numpy scipy pytest
+	@$(PYTHON) -c "import numpy, scipy, pytest, klayout.db" 2>/dev/null || \
+	  $(PYTHON) -m pip install --quiet --no-cache-dir numpy scipy pytest klayout
 
 include rtl/rtl.mk
 include layout/layout.mk
+include layout/rules.mk
 
 # offset testbench harness around the controller
 build/offset_harness.vvp: benches/offset_harness.sv rtl/sar_ctrl.sv
@@ -25,10 +26,10 @@ sim: all
 	signoff sim signoff/urbsar.toml convert --corner tt
 	@cat build/signoff/urbsar.sim.convert/spec/convert/tt/post.log
 
-# unit tests of the measurements and the controller testbench
+# unit tests of the measurements, the controller testbench and the own rule checks
 test: all
 	$(PYTHON) -m pytest -q tests/python
-	$(MAKE) rtl-test rtl-gate-test
+	$(MAKE) rtl-test rtl-gate-test rules
 
 # sign-off of every configuration
 signoff: all
