@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module offset_harness #(
-    parameter int SETTLE_CLOCKS = 40,
+    parameter int SETTLE_CLOCKS = 12,
     parameter int SEARCH_BITS = 11
 ) (
     input  logic                   clk,
@@ -99,7 +99,9 @@ module offset_harness #(
       trim = ctrl_trim;
       b = ctrl_b;
     end else begin
-      sample = state == HOLD_UNTRIMMED || state == HOLD_TRIMMED;
+      // Hold the top plate on vcm while settling, as the controller does in reset.
+      // A top plate left floating since the supply ramp would not settle in one hold clock.
+      sample = state == SETTLE || state == HOLD_UNTRIMMED || state == HOLD_TRIMMED;
       cal = 1'b1;
       cmp_en = state == SEARCH_UNTRIMMED || state == SEARCH_TRIMMED;
       trim = state == SETTLE || state == HOLD_UNTRIMMED || state == SEARCH_UNTRIMMED ? 7'd64 : ctrl_trim;

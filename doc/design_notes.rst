@@ -152,18 +152,33 @@ The planted start-up fault was no catch
 
 Some offset runs stop with 'Timestep too small' (open)
    The offset bench at ss_cold (40 samples at -40 C and 40 at 85 C) loses runs: 7 of 80 in a
-   signoff sim run on 2026-12-24, then 3 of 41 and 4 of 23 finished runs in two stopped runs with
-   the changes below, and 7 of 80 again in the CI run of commit c94d5ac. ngspice names no failing
-   device; with its debug output on, one reproducer showed NaN at node vdd. Of the 14 failures of
-   the first three runs, all but two fall 1.25 to 1.4 ns after a falling clock edge, while the
-   StrongARM latch regenerates from a near-balanced input, which the bench's 32 uV search provokes;
-   the other two fall during the supply ramp, while the SR latch resolves from its power-up state.
-   A failed sample rerun with almost any change passes, so single reruns prove nothing. Runs of 21
-   to 41 samples, nearly all at -40 C, each still lost runs with: a 0.5 ns largest step (3 of 41),
-   the default trtol of 1 for XSPICE circuits (4 of 23), KLU (1 of 22), trapezoidal integration (1
-   of 24) and gmin = 1e-10 (1 of 21); a 1 TOhm shunt on every node failed one of the two failed
-   samples it was tried on. None was kept. The trim varactor's gate capacitance over its full swing
-   at ss_cold, -40 C, shows no glitch. One real discontinuity was mended: the search level on the
-   bottom plates summed hard comparisons of the bridged bits and jumped by up to 32 mV in zero
-   time; it is now a weighted sum of the bits. Every sample that finished in these runs is within
-   0.7 mV after the trim. The row stays pending until the cause is found.
+   signoff sim run on 2026-12-24 and 7 of 80 again in the CI run of commit c94d5ac. The cause is
+   now known, though not removed. A StrongARM that regenerates slowly from a near-balanced input
+   holds little charge on each device, so the truncation-error control lets the step grow to
+   about 1.5 regeneration time constants (about 150 ps at ss, -40 C). There the gear matrix is
+   nearly singular, one Newton update throws nodes to kilovolts and the PSP model returns NaN.
+   ngspice retries every shorter step from that NaN iterate, so the step shrinks to its minimum.
+   A copy of the kit's PSP compiled with OpenVAF and instrumented showed 4 to 47 kV at the failing
+   step of samples 10 and 16 at -40 C, each 1.3 ns after a strobe; with ngspice's debug output a
+   failing run printed NaN at node vdd just before it stopped, and with itl4 = 100 sample 1 at
+   -40 C stopped at the same instant (5.10544 us). This explains why almost any change passes a
+   single failed sample (it moves the step sizes) and why -40 C dominates. Earlier runs with a
+   0.5 ns largest step, trtol = 1, KLU, trapezoidal integration, gmin = 1e-10 and 1 TOhm shunts
+   each still lost runs; chgtol = 1e-16 finished one failing sample at 2.7 times the CPU time.
+   Step guards (B-sources on their own capacitors that read the latch nodes and swing only while
+   it regenerates) stopped the failures during strobes in 40 runs, but cost as much CPU as they
+   saved and one run still stopped during the supply ramp, so they were not kept. A second mode
+   stops runs during the supply ramp (85 C sample 2 at 0.251 us, -40 C sample 11 at 0.375 us),
+   while the SR latch resolves from its power-up state. The row stays pending. Left to try: a
+   start from settled supplies with a nodeset on the SR latch, and a latch with a shorter
+   regeneration time constant at ss, -40 C. Every sample that finished in these runs is within
+   0.6 mV after the trim.
+
+   Two faults of the bench itself were mended on the way. The harness let the top plate float
+   from the supply ramp until the clock before the untrimmed search, and one hold clock did not
+   settle it, which left about 1 mV of error in untrimmed_mv (sample 2 at -40 C moved from 0.112
+   to -1.072 mV when the top plate was held on vcm, while trimmed_mv stayed at -0.176 mV). It is
+   now held on vcm from the ramp on, as the controller holds it in reset. The record also ends one
+   clock after the trimmed search, and reset is released 1.0 us after the ramp in place of 2.2 us,
+   because the bias current is within 0.003 % of its final value 0.1 us after the ramp at ss,
+   -40 C (12 or 40 settling clocks gave identical codes in sample 2 at -40 C).

@@ -77,4 +77,32 @@ covers it. A second reading of the plan added the last two rows.
      - Reset must stay asserted until 2 us after vdd, vrefh, vcm and clk are all final, and the
        benches follow that rule
      - levels, convert and power benches (vdd, vrefh, vcm and the clock ramp together, rst_n 2 us
-       later); the offset bench, which has no vrefh, releases reset 52 clocks (2.2 us) after its ramp
+       later); the offset bench, which has no vrefh, releases reset 1.0 us after its ramp, where its
+       bias is within 0.003 % of its final current
+   * - CI took 72 to 111 minutes on 8 cores, 461 CPU-minutes in the slower run, so a run on a
+       2-core machine would miss the 120-minute limit; the power bench's kit-cell run alone took
+       66 to 100 CPU-minutes and each offset run 1.6 to 3
+     - serious
+     - POWER_FIX
+     - CI's own figures: make check's wall and CPU time and each bench's run time, printed by
+       .ci/run and kept in the README
+   * - ss_cold: the MSB trials left 0.98 LSB 16 ns after a select change, an error that becomes DNL
+       at the tap thresholds
+     - serious
+     - The bench measures at the comparator's decision instant read from the levels waveforms, over
+       trials 2 to 5 on both sides of mid-rail, with the first trial printed apart. The string went
+       from 20 to 16 kOhm, every PMOS mux switch sits in its own n-well tied to its far node, and
+       the drawn mux places each tap switch under its tap
+     - msb_settling row of the project's own configuration at every corner, on the extracted rdac;
+       levels at every corner
+   * - 7 of 80 offset runs stopped with 'Timestep too small' during near-balanced latch
+       regeneration, so the offset row was void
+     - serious
+     - Open. The cause is known (a Newton step that diverges while the latch regenerates slowly,
+       after which the PSP model returns NaN and ngspice cannot recover); the row stays pending
+       until every run finishes
+     - offset rows (40 samples at -40 C and 85 C, ss_cold)
+   * - circuits/rdac.spice is written by a script while the README called every block hand-written
+     - minor
+     - The README names rdac.spice as written by scripts/gen_rdac.py, which is kept beside it
+     - the README's table of folders
