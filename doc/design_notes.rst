@@ -118,6 +118,62 @@ The comparator noise is about twice its budget
    adds an estimated 80 uV, against 120 uV in the plan's SNDR budget. This is an estimate from
    .noise, not a transient figure. It leaves the model's SNDR close to its 57 dB limit.
 
+Crossings of the ranges
+-----------------------
+
+Each block's shortest bench ran once outside CI at four crossings of the specification's
+ranges, with ``signoff sim signoff/crossings/urbsar.toml dac_settle ron startup comparator_char``
+on 2026-12-24 (schematic of every block, the string at 16 kOhm; ``make crossings`` runs the same).
+The corners are slow MOS at 1.08 V and 85 C with slow passives (ss_hot), fast MOS at 1.08 V and
+85 C with fast passives (ff_hot_low), slow MOS with fast passives at 1.08 V and -40 C
+(ss_cold_fast_passives), and fast MOS with slow passives at 1.32 V and -40 C
+(ff_cold_slow_passives).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_hot
+     - ff_hot_low
+     - ss_cold_fast_passives
+     - ff_cold_slow_passives
+   * - startup settle_us (at most 2)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ron sampler_max_ohm
+     - 261
+     - 118
+     - 480
+     - 75
+   * - ron mux_max_ohm
+     - 4826
+     - 3103
+     - 5089
+     - 1939
+   * - dac_settle settle_max_lsb (at most 0.25)
+     - 0.125
+     - 0.022
+     - 0.036
+     - 0.035
+   * - dac_settle first_share
+     - 0.37 %
+     - 0.09 %
+     - 0.21 %
+     - 0.13 %
+   * - comparator_char offset, trim step, trim range
+     - 0.12 mV, 0.22 mV, -15.0 to 14.5 mV
+     - stopped
+     - stopped
+     - stopped
+
+The start-up, the switches and the DAC settling hold at every crossing. The comparator
+characterisation stopped with 'Timestep too small' at three of the four crossings (at 1.35 us,
+0.19 us and 63 ns, with ngspice naming node vdd), the same numerical failure as in the offset
+bench below, so the comparator at those crossings is not characterised. This stays listed in
+signoff/pending as crossings_comparator.
+
 Controller
 ----------
 

@@ -72,12 +72,14 @@ time: its kit-cell simulation of the controller alone runs for about an hour.
 You need the tools that this machine provides: ngspice 45 with XSPICE and d_cosim, Icarus Verilog,
 Yosys, the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off command `signoff`, which judges every
 figure against the specification. Only a `signoff run` whose last line is SIGNOFF PASS is signed off.
-Python 3 with numpy, scipy and pytest runs the measurements and their tests.
+Python 3 with numpy, scipy, pytest and the klayout module runs the measurements, the layout
+script's rule checks and their tests, and KLayout draws the layout.
 
 | Command | What it does |
 |---|---|
 | `make sim` | builds the controller for d_cosim and converts a ramp and a sine at tt, printing every code |
-| `make check` | builds everything, runs the unit tests and the controller testbench, then `signoff run` on each configuration in `signoff/` |
+| `make check` | builds everything, runs the unit tests, the controller testbench and the own rule checks, then `signoff run` on each configuration in `signoff/` |
+| `make crossings` | each block's shortest bench at four crossings of the specification's ranges, outside CI |
 | `signoff sim signoff/urbsar.toml BENCH --corner tt` | one bench at one corner, while you work |
 
 Reset (rst_n) must stay asserted until 2 us after vdd, vrefh, vcm and the clock are all at their
@@ -85,14 +87,36 @@ final values, because the trim search needs the bias and the references settled.
 release the controller takes 62 clocks to trim the comparator, then converts continuously. Each
 code appears on dout with a one-clock valid pulse at the start of the next conversion.
 
+## The drawn string and tap mux
+
+The resistor string and its tap mux (cell rdac) are drawn by layout/rdac.py, a klayout.db
+script that reads circuits/rdac.spice and places the kit's PCells. The 32 rppd units lie in one
+row as two interleaved halves, so each unit sits beside its mirror in the string and a linear
+gradient along the row is largely cancelled, with a shorted dummy unit at each end. Each tap
+switch sits under its own tap, the select buffers and group enables beside the switches, and
+every PMOS switch in an n-well of its own tied to its tap or group node. `make layout` writes
+build/layout/rdac.gds and `make layout-png` draws doc/rdac_layout.png from it.
+
+![rdac layout](doc/rdac_layout.png)
+
+signoff/rdac.toml signs the block off on its own: zero DRC errors in the kit's deck, an LVS match,
+capacitance extraction, the tap-mux on-resistance at ss_cold and the tap accuracy at every corner
+on the extracted netlist, and a planted layout fault (a unit shorted by its strap) that LVS must
+catch. In signoff/urbsar.toml the rdac has its layout key, so every converter bench simulates the
+extracted string and mux, while the other blocks are still simulated as schematics with estimated
+wire loads. `make rules` measures two of the kit's rules on the GDS with an own script
+(layout/rules.py): LU.b, and the spacing beside wide lines on Metal1 to Metal5 and TopMetal2.
+
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit per block, and the parents comparator.spice and urbsar.spice. Every file is hand-written except rdac.spice, which scripts/gen_rdac.py writes from its tables of switch sizes (edit the script, then run it) |
+| layout/ | the rdac layout script, its picture, and the own rule checks |
 | rtl/ | the SAR controller and its d_cosim wrapper |
 | benches/ | ngspice testbenches, each printing the figures that the specification's rows judge |
 | urbsar/ | Python measurements used by the benches |
+| scripts/ | the rdac netlist writer, controller synthesis and its state map, the decision-instant reader, the bench run-time summary and the results table writer |
 | tests/ | unit tests of the measurements, the controller testbench, and planted faults |
-| signoff/ | the sign-off configuration, the locked limits and the list of open items |
-| doc/ | design review and design notes |
+| signoff/ | the sign-off configurations, the locked limits, the list of open items, and the crossings configuration (signoff/crossings/, run by `make crossings` outside CI) |
+| doc/ | design review, design notes and the layout picture |
