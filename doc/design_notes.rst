@@ -185,6 +185,17 @@ One wide output vector lost bits in d_cosim
 d_cosim added 1 ns to every output
    Its own output delay defaults to 1 ns. The model card sets delay = 100p.
 
+The select bank on kit cells missed hold
+   The power bench now starts the controller's kit cells from the state that the RTL holds two
+   clocks before its window, and compares every output with the RTL once a clock. The first such
+   run found the select dropping to zero in the sixth clock of both conversions, and a code of 5
+   where the RTL gave 581 (signoff sim of power at tt, 2026-12-24). One sg13g2_lgcp_1 drove all 64
+   clock pins of the select bank through no buffer, so the gated clock crossed mid-supply 0.66 ns
+   after clk with a 1.5 ns edge, while data launched from the ungated clock moved after 0.25 ns.
+   The earlier power figure of 145.4 uW came from this faulty run. The bank now has eight clock
+   gates of eight flip-flops each, inside the Liberty fanout limit of 8, and the RTL and gate-level
+   testbenches still pass.
+
 Icarus reported false unknowns
    Icarus 13's $isunknown treats any concatenation wider than 32 bits as unknown. The testbench uses
    a reduction XOR compared with 1'bx.

@@ -83,7 +83,12 @@ covers it. A second reading of the plan added the last two rows.
        2-core machine would miss the 120-minute limit; the power bench's kit-cell run alone took
        66 to 100 CPU-minutes and each offset run 1.6 to 3
      - serious
-     - POWER_FIX
+     - The power bench starts the controller's kit cells two clocks before its window from the
+       RTL's register state (initial conditions on the storage nodes) and checks every output
+       against the RTL once a clock. The offset run ends one clock after its second search and
+       releases reset 1.0 us after the ramp, and the comparator characterisation runs only with
+       the crossings. The 40-minute and 180 CPU-minute targets are still missed, and the item
+       stays open with the measured figures
      - CI's own figures: make check's wall and CPU time and each bench's run time, printed by
        .ci/run and kept in the README
    * - ss_cold: the MSB trials left 0.98 LSB 16 ns after a select change, an error that becomes DNL

@@ -7,6 +7,8 @@ RTL_RUN   := $(RTL_BUILD)/ctl
 CONTROLLER_SOURCES := $(RTL_ROOT)/rtl/sar_ctrl.sv
 COSIM_SOURCES      := $(RTL_ROOT)/rtl/sar_ctrl_cosim.sv $(CONTROLLER_SOURCES)
 
+REPLAY_BENCH := $(RTL_ROOT)/benches/ctrl_replay.sv
+
 .PHONY: rtl-cosim rtl-test rtl-gates rtl-gate-test rtl-smoke
 
 # Build the d_cosim object
@@ -21,7 +23,7 @@ rtl-test:
 	$(RTL_ROOT)/tests/rtl/run.sh
 
 # Synthesise onto kit cells
-rtl-gates: $(RTL_BUILD)/sar_ctrl_gates.spice
+rtl-gates: $(RTL_BUILD)/sar_ctrl_gates.spice $(RTL_BUILD)/sar_ctrl_gates.state $(RTL_BUILD)/ctrl_replay.vvp
 
 $(RTL_BUILD)/sar_ctrl_gates.v: $(CONTROLLER_SOURCES) $(RTL_ROOT)/scripts/synth_ctrl.tcl
 	@mkdir -p $(RTL_RUN)
@@ -29,6 +31,16 @@ $(RTL_BUILD)/sar_ctrl_gates.v: $(CONTROLLER_SOURCES) $(RTL_ROOT)/scripts/synth_c
 
 $(RTL_BUILD)/sar_ctrl_gates.spice: $(RTL_BUILD)/sar_ctrl_gates.v $(RTL_ROOT)/scripts/gates_to_spice.py
 	python3 $(RTL_ROOT)/scripts/gates_to_spice.py $< $@
+
+# Match the storage cells to the RTL registers
+$(RTL_BUILD)/sar_ctrl_gates.state: $(RTL_BUILD)/sar_ctrl_gates.v $(CONTROLLER_SOURCES) $(REPLAY_BENCH) \
+		$(RTL_ROOT)/scripts/ctrl_state_map.py $(RTL_ROOT)/urbsar/ctrlstate.py
+	python3 $(RTL_ROOT)/scripts/ctrl_state_map.py $< $(CONTROLLER_SOURCES) $(REPLAY_BENCH) $@
+
+# Build the RTL replay for the power bench
+$(RTL_BUILD)/ctrl_replay.vvp: $(REPLAY_BENCH) $(CONTROLLER_SOURCES)
+	@mkdir -p $(RTL_BUILD)
+	iverilog -g2012 -Wall -Wno-timescale -s ctrl_replay -o $@ $^
 
 # Run the testbench on the gates
 rtl-gate-test: $(RTL_BUILD)/sar_ctrl_gates.v

@@ -95,7 +95,7 @@ module sar_ctrl (
     // by the decision flop alone. Outside the MSB decisions both are equal.
     logic [31:0] tap_down, tap_up;
     logic [31:0] tap_down_next, tap_up_next;
-    logic        select_enable, select_clock;
+    logic        select_enable;
 
     assign sel = decision ? tap_down : tap_up;
 
@@ -119,16 +119,23 @@ module sar_ctrl (
     assign select_enable = converting_next &&
                            (phase_next == 4'd0 || (phase_next >= 4'd3 && phase_next <= 4'd8));
 
-    sar_clock_gate select_gate (.clk(clk), .enable(select_enable), .gated(select_clock));
+    // The bank has eight gates of eight flip-flops each. One gate on all 64 clock pins
+    // gave a 1.5 ns clock edge on kit cells, and the bank then missed hold against data
+    // launched from the ungated clock.
+    for (genvar slice = 0; slice < 8; slice++) begin : select_bank
+        logic slice_clock;
 
-    always_ff @(posedge select_clock or negedge reset_n)
-        if (!reset_n) begin
-            tap_down <= TAP_CENTRE;
-            tap_up   <= TAP_CENTRE;
-        end else begin
-            tap_down <= tap_down_next;
-            tap_up   <= tap_up_next;
-        end
+        sar_clock_gate select_gate (.clk(clk), .enable(select_enable), .gated(slice_clock));
+
+        always_ff @(posedge slice_clock or negedge reset_n)
+            if (!reset_n) begin
+                tap_down[slice*4 +: 4] <= TAP_CENTRE[slice*4 +: 4];
+                tap_up[slice*4 +: 4]   <= TAP_CENTRE[slice*4 +: 4];
+            end else begin
+                tap_down[slice*4 +: 4] <= tap_down_next[slice*4 +: 4];
+                tap_up[slice*4 +: 4]   <= tap_up_next[slice*4 +: 4];
+            end
+    end
 
     // LSB register
     // b_pending marks the bit whose decision sits in the decision flop.

@@ -9,16 +9,20 @@ from pathlib import Path
 
 import numpy as np
 
+from .ctrlstate import (StateError, initial_conditions, input_events, read_state_map, replay as replay_rtl,
+                        unheld_conditions, write_events)
 from .power import average_power
 from .waves import WaveError, column, crossings, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 1 / 24e6
 TRAMP = 1e-6
-LEAD_CLOCKS = 44
+LEAD_CLOCKS = 2
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 OUTPUTS = ["sample", "cal"] + [f"sel{k}" for k in range(32)] + [f"b{i}" for i in range(5)] + \
           [f"trim{i}" for i in range(7)] + ["cmp_en"] + [f"dout{i}" for i in range(10)] + ["valid", "cal_done"]
+RTL_NAMES = {name: re.sub(r"^(sel|b|trim|dout)(\d+)$", r"\1[\2]", name) for name in OUTPUTS}
+OPERATING_POINT_TROUBLE = r"(?im)^.*(?:stepping failed|transient op|no convergence|iteration limit).*$"
 
 
 class BenchError(RuntimeError):
@@ -69,7 +73,8 @@ def replay(time, signal, level, shift, edge=100e-12):
     return " ".join(words)
 
 
-def controller_deck(header, gates, q_points, reset_at, stop):
+def controller_deck(header, gates, conditions, q_points, stop):
+    """Return the kit-cell deck that starts a quarter period into a clock's high phase, from the given state."""
     loads = "\n".join(f"cload_{name} {name} 0 5f" for name in OUTPUTS)
     ports = " ".join(OUTPUTS)
     return f"""* urbsar power: controller kit cells on the converter's record
@@ -81,9 +86,9 @@ def controller_deck(header, gates, q_points, reset_at, stop):
 
 vsupply vdd_source 0 {{vdd}}
 rsupply vdd_source vdd 1
-vclock clk_source 0 pulse(0 {{vdd}} 0 300p 300p {{period / 2 - 300p}} {{period}})
+vclock clk_source 0 pulse({{vdd}} 0 {{period / 4}} 300p 300p {{period / 2 - 300p}} {{period}})
 rclock clk_source clk 50
-vreset rst_n 0 pwl(0 0 {reset_at:.6e} 0 {reset_at + 300e-12:.6e} {{vdd}})
+vreset rst_n 0 {{vdd}}
 vdecision q 0 pwl({q_points})
 
 xcontroller clk rst_n q {ports} vdd 0 sar_ctrl_gates
@@ -91,21 +96,42 @@ xcontroller clk rst_n q {ports} vdd 0 sar_ctrl_gates
 * each output drives one block input inverter and its wire
 {loads}
 
+* register state of the RTL at the start
+{chr(10).join(conditions)}
+
 .tran 1n {stop:.6e}
 
 .control
 set wr_singlescale
 set wr_vecnames
-save clk rst_n cal_done sample vdd_source clk_source vsupply#branch vclock#branch
+save clk vdd_source clk_source vsupply#branch vclock#branch {ports}
 run
-wrdata controller.dat clk rst_n cal_done sample vdd_source clk_source i(vsupply) i(vclock)
+wrdata controller.dat clk vdd_source clk_source i(vsupply) i(vclock) {ports}
 .endc
 .end
 """
 
 
-def simulate(folder, name, text):
-    """Run one deck in the folder, and fail unless it ran cleanly and wrote its table."""
+def compare_outputs(logic, dump, shift, vdd):
+    """Return (instants, mismatches, first code) of the kit-cell outputs against the RTL at mid-low of each clock."""
+    time = column(logic, "time")
+    instants = np.arange(PERIOD / 2, time[-1], PERIOD)
+    stamps = np.round((instants + shift) * 1e12).astype(np.int64)
+    mismatches = []
+    for name in OUTPUTS:
+        cells = np.interp(instants, time, column(logic, name)) > vdd / 2
+        rtl = dump.trace(RTL_NAMES[name], stamps)
+        mismatches += [f"{name} at {instant * 1e9:.1f} ns" for instant in instants[cells != rtl]]
+    code = sum(dump.bit(f"dout[{i}]", stamps[-1]) << i for i in range(10))
+    return instants, mismatches, code
+
+
+def simulate(folder, name, text, operating_point=False):
+    """Run one deck in the folder, and fail unless it ran cleanly and wrote its table.
+
+    With operating_point set, a failed operating point fails the run too, because ngspice then
+    goes on from a transient start that ignores the initial conditions.
+    """
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     (folder / f"{name}.dat").unlink(missing_ok=True)
@@ -114,6 +140,8 @@ def simulate(folder, name, text):
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     text = (folder / f"{name}.log").read_text(errors="replace")
     trouble = re.findall(r"(?m)^(?:Error|ERROR|Fatal).*$|Timestep too small.*$|simulation\(s\) aborted", text)
+    if operating_point:
+        trouble += re.findall(OPERATING_POINT_TROUBLE, text)
     if done.returncode != 0 or trouble or not (folder / f"{name}.dat").is_file():
         raise BenchError(f"{name} failed (exit {done.returncode}): {'; '.join(trouble[:2]) or 'no table'}; see {folder / name}.log")
     return read_table(folder / f"{name}.dat")
@@ -132,6 +160,48 @@ def window(table, vdd, first=1, count=2):
     return starts[first], starts[first + count]
 
 
+def controller_power(folder, header, gates, state_map, record, vdd, start, stop):
+    """Return the controller's supply and clock power over the window, from a kit-cell run started a few clocks before it."""
+    time = column(record, "time")
+
+    # replay the record on the RTL
+    print("replaying the converter's decisions on the RTL", flush=True)
+    write_events(folder / "controller.events", input_events(time, column(record, "clk"), column(record, "rst_n"),
+                                                           column(record, "q"), vdd / 2))
+    dump = replay_rtl(ROOT / "build" / "ctrl_replay.vvp", "controller.events", "controller.vcd", folder)
+    checks = crossings(time, column(record, "clk"), vdd / 2)[2:-1] + 0.75 * PERIOD
+    for name in ("sample", "cal_done"):
+        converter = np.interp(checks, time, column(record, name)) > vdd / 2
+        if np.any(converter != dump.trace(name, np.round(checks * 1e12).astype(np.int64))):
+            raise StateError(f"the RTL replay's {name} differs from the converter run's")
+
+    # start a quarter period into a high phase, a few clocks before the window
+    edge = np.floor((start - TRAMP) / PERIOD)
+    shift = TRAMP + (edge - LEAD_CLOCKS) * PERIOD + PERIOD / 4
+    conditions = initial_conditions(read_state_map(state_map), dump, round(shift * 1e12), vdd, "xcontroller")
+    print(f"starting the kit cells at {shift * 1e6:.4f} us from {len(conditions)} storage node voltages", flush=True)
+
+    q_points = replay(time, column(record, "q"), vdd / 2, shift)
+    logic = simulate(folder, "controller", controller_deck(header, gates, conditions, q_points, stop - shift + 5e-9),
+                     operating_point=True)
+
+    power = average_power(logic, "vdd_source", "i(vsupply)", start - shift, stop - shift) + \
+        average_power(logic, "clk_source", "i(vclock)", start - shift, stop - shift)
+
+    # check the start against the RTL
+    problems = []
+    unheld = unheld_conditions((folder / "controller.log").read_text(errors="replace"), conditions, 0.1 * vdd)
+    if unheld:
+        problems.append(f"{len(unheld)} initial conditions did not hold: {', '.join(unheld[:4])}")
+    instants, mismatches, code = compare_outputs(logic, dump, shift, vdd)
+    if mismatches:
+        problems.append(f"the kit cells' outputs differ from the RTL's at {len(mismatches)} of "
+                        f"{len(instants) * len(OUTPUTS)} samples: {', '.join(mismatches[:6])}")
+    else:
+        print(f"outputs match the RTL at {len(instants)} clocks, first code {code}", flush=True)
+    return power, code, problems
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="total power of urbsar at 2 MS/s")
     parser.parse_args(argv)
@@ -142,10 +212,11 @@ def main(argv=None):
     except KeyError as missing:
         print(f"error: {missing} is not set; run this bench through signoff", file=sys.stderr)
         return 2
-    gates = ROOT / "build" / "sar_ctrl_gates.spice"
-    if not gates.is_file():
-        print(f"error: {gates} is missing; run make rtl-gates", file=sys.stderr)
-        return 2
+    gates, state_map = ROOT / "build" / "sar_ctrl_gates.spice", ROOT / "build" / "sar_ctrl_gates.state"
+    for built in (gates, state_map, ROOT / "build" / "ctrl_replay.vvp"):
+        if not built.is_file():
+            print(f"error: {built} is missing; run make rtl-gates", file=sys.stderr)
+            return 2
 
     try:
         # converter with its references
@@ -156,22 +227,23 @@ def main(argv=None):
             average_power(record, "vcm_source", "i(vcommon)", start, stop)
         clock = average_power(record, "clk_source", "i(vclock)", start, stop)
 
-        # controller on the same decisions, started a few clocks before reset release
-        shift = TRAMP + LEAD_CLOCKS * PERIOD
-        time = column(record, "time")
-        release = crossings(time, column(record, "rst_n"), vdd / 2)[0]
-        q_points = replay(time, column(record, "q"), vdd / 2, shift)
-        logic = simulate(folder, "controller", controller_deck(header, gates, q_points, release - shift, stop - shift + 5e-9))
-        controller = average_power(logic, "vdd_source", "i(vsupply)", start - shift, stop - shift)
-        controller += average_power(logic, "clk_source", "i(vclock)", start - shift, stop - shift)
-    except (BenchError, WaveError) as problem:
+        # controller on the same decisions
+        controller, code, problems = controller_power(folder, header, gates, state_map, record, vdd, start, stop)
+    except (BenchError, WaveError, StateError) as problem:
         print(f"error: {problem}", file=sys.stderr)
         return 1
 
     # sources deliver power as v times minus their branch current
     analog, reference, clock, controller = (-1e6 * value for value in (analog, reference, clock, controller))
+    if problems:
+        for problem in problems:
+            print(f"error: {problem}", file=sys.stderr)
+        print(f"error: no figures, the window's powers would read analog {analog:.3f}, reference {reference:.3f}, "
+              f"clock {clock:.3f} and controller {controller:.3f} uW", file=sys.stderr)
+        return 1
     print(f"window_start_us = {start * 1e6:.4f}")
     print(f"window_stop_us = {stop * 1e6:.4f}")
+    print(f"first_code = {code}")
     print(f"analog_uw = {analog:.3f}")
     print(f"reference_uw = {reference:.3f}")
     print(f"clock_uw = {clock:.3f}")

@@ -48,3 +48,53 @@ def test_replay_starts_high_when_the_signal_is_high():
     time = np.linspace(0, 10e-6, 10001)
     signal = np.where(time < 6e-6, 1.2, 0.0)
     assert replay(time, signal, 0.6, 2e-6).split()[:2] == ["0", "{vdd}"]
+
+
+class FakeDump:
+    """RTL values that follow a table of instants in ps."""
+
+    def __init__(self, values):
+        self.values = values
+
+    def trace(self, name, stamps):
+        return np.array([self.values.get(name, lambda stamp: False)(stamp) for stamp in stamps], dtype=bool)
+
+    def bit(self, name, stamp):
+        return int(self.trace(name, [stamp])[0])
+
+
+def kit_cell_table(period, clocks, shift, levels):
+    from urbsar.powerbench import OUTPUTS, RTL_NAMES
+
+    time = np.linspace(0, clocks * period, clocks * 400 + 1)
+    table = {"time": time}
+    for name in OUTPUTS:
+        rule = levels.get(RTL_NAMES[name], lambda stamp: False)
+        table[name] = np.array([1.2 if rule(round((instant + shift) * 1e12)) else 0.0 for instant in time])
+    return table
+
+
+def test_compare_outputs_finds_a_differing_select_and_reads_the_code():
+    from urbsar.powerbench import PERIOD, compare_outputs
+
+    shift = 5e-6
+    switch = round((shift + 3 * PERIOD) * 1e12)
+    levels = {"sel[16]": lambda stamp: stamp < switch, "sel[8]": lambda stamp: stamp >= switch,
+              "dout[0]": lambda stamp: stamp >= switch, "dout[9]": lambda stamp: stamp >= switch}
+    table = kit_cell_table(PERIOD, 6, shift, levels)
+    instants, mismatches, code = compare_outputs(table, FakeDump(levels), shift, 1.2)
+    assert len(instants) == 6 and mismatches == [] and code == 513
+
+    wrong = dict(levels, **{"sel[8]": lambda stamp: False})
+    instants, mismatches, code = compare_outputs(table, FakeDump(wrong), shift, 1.2)
+    assert len(mismatches) == 3 and all(item.startswith("sel8 at") for item in mismatches)
+
+
+def test_controller_deck_starts_in_a_high_phase_from_the_state():
+    from urbsar.powerbench import controller_deck
+
+    deck = controller_deck("header.spice", "gates.spice", [".ic v(xcontroller.x_1_.net5)=1.2"], "0 0", 1e-6)
+    assert "pulse({vdd} 0 {period / 4}" in deck
+    assert "vreset rst_n 0 {vdd}" in deck
+    assert ".ic v(xcontroller.x_1_.net5)=1.2" in deck
+    assert "uic" not in deck
