@@ -8,14 +8,11 @@ from pathlib import Path
 
 
 def run_seconds(folder):
-    """Return the time from a run's deck to the last file it wrote, in seconds."""
-    deck = folder / "run.sp"
-    if not deck.is_file():
-        deck = folder / "run.log.cmd"
-    if not deck.is_file():
-        raise FileNotFoundError(f"{folder}: neither run.sp nor run.log.cmd")
-    written = [path.stat().st_mtime for path in folder.rglob("*") if path.is_file()]
-    return max(written) - deck.stat().st_mtime
+    """Return the time from the first file a run wrote to the last, in seconds."""
+    written = [path.lstat().st_mtime for path in folder.rglob("*") if path.is_file() and not path.is_symlink()]
+    if len(written) < 2:
+        raise FileNotFoundError(f"{folder}: fewer than two files, so no run time")
+    return max(written) - min(written)
 
 
 def bench_times(spec):

@@ -69,19 +69,22 @@ def cell(numbers):
     return f"{min(numbers):.4g} to {max(numbers):.4g} ({len(numbers)} runs)"
 
 
-def row_names(limits):
-    """{about: name} of the specification's rows, from the locked limits file."""
-    try:
-        rows = tomllib.loads(limits.read_text()).get("spec", [])
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise TableError(f"{limits} can't be read: {error}") from None
-    return {row.get("about", row["name"]): row["name"] for row in rows}
+def row_names(*configs):
+    """{about: name} of the rows, from the locked limits file and the project's own configuration."""
+    names = {}
+    for config in configs:
+        try:
+            rows = tomllib.loads(config.read_text()).get("spec", [])
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise TableError(f"{config} can't be read: {error}") from None
+        names.update({row.get("about", row["name"]): row["name"] for row in rows})
+    return names
 
 
-def build(folder, run, limits):
+def build(folder, run, limits, *own):
     table = read_table(folder / "table.md")
     values = read_values(folder / "values.csv")
-    names = row_names(limits)
+    names = row_names(limits, *own)
     lines = [BEGIN, "", f"Figures of {run}.", "",
              "| Row | Limit | Unit | " + " | ".join(CORNERS) + " | Judged figure | Status |",
              "|---" * (len(CORNERS) + 5) + "|"]
@@ -104,9 +107,10 @@ def main(argv=None):
     parser.add_argument("--run", required=True)
     parser.add_argument("--readme", type=Path)
     parser.add_argument("--limits", type=Path, default=Path("signoff/urbsar.limits.toml"))
+    parser.add_argument("--config", type=Path, default=Path("signoff/urbsar.toml"), help="the project's own rows")
     args = parser.parse_args(argv)
     try:
-        lines = build(args.folder, args.run, args.limits)
+        lines = build(args.folder, args.run, args.limits, args.config)
     except TableError as error:
         sys.exit(f"results_table: {error}")
     text = "\n".join(lines)

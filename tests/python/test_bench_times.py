@@ -30,7 +30,16 @@ def test_known_times(tmp_path):
     assert times["startup"] == (1, pytest.approx(30), pytest.approx(30))
 
 
-def test_missing_deck_fails(tmp_path):
+def test_command_bench(tmp_path):
+    folder = tmp_path / "power" / "tt"
+    folder.mkdir(parents=True)
+    for name, instant in (("command.log.cmd", 1000), ("converter.sp", 1010), ("command.log", 1900)):
+        (folder / name).write_text("x\n")
+        os.utime(folder / name, (instant, instant))
+    assert bench_times.bench_times(tmp_path)["power"] == (1, pytest.approx(900), pytest.approx(900))
+
+
+def test_empty_run_fails(tmp_path):
     (tmp_path / "levels" / "tt").mkdir(parents=True)
     with pytest.raises(FileNotFoundError):
         bench_times.bench_times(tmp_path)
