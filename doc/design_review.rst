@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by readers who had no part in it, each working concrete
 cases through it by hand. The table keeps every fault that was shown, with its fix and the run that
-covers it. A second reading of the plan added the last two rows.
+covers it. A second reading of the plan added the next two rows, and the review of the first
+release the last four.
 
 .. list-table::
    :header-rows: 1
