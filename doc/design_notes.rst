@@ -39,6 +39,10 @@ The MSB trials still left 0.98 LSB at ss_cold
    unit went from 2.5 x 5.8 um to 2.8 x 5.2 um, which keeps 14.6 um2 of area and so its matching,
    and the string now draws about 12 uW more at tt. Every PMOS switch of the mux sits in an
    n-well of its own, tied to its far node, whose junction capacitance the extracted layout carries.
+   Note that a group switch's well follows its group node, which floats while the group is off, so
+   a vrefn step of more than a diode drop above that node briefly forward-biases the switch's
+   drain junction and pulls the idle node up. The charge is that of the node's own capacitance,
+   and the settling figures above include it.
    At the measured instants the worst error is 0.037 LSB at tt, 0.086 LSB at ss_cold (tap 12) and
    0.013 LSB at ff_hot (dac_settle, signoff sim, 2026-12-24, schematic). The unit capacitor and the
    sampler's bottom switches were left as they were, because the array reaches vrefn only in

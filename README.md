@@ -70,7 +70,7 @@ most 5007 Ohm at ss_cold).
 
 That CI run (`.ci/run` on a clean clone of commit 6c6f3ab, 2026-12-24, on an 8-core machine)
 ended SIGNOFF OPEN on signoff/urbsar.toml. `make check` took 1811 s (30 min) of wall time and
-191 CPU-minutes (user and system time of make check and its children), which misses the
+192 CPU-minutes (user and system time of make check and its children), which misses the
 180 CPU-minute budget. The run time of each bench in that run, from its run folders, with the
 machine fully loaded:
 
