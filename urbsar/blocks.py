@@ -209,16 +209,18 @@ class Runner:
             (self.folder / output).unlink(missing_ok=True)
         print(f"running {deck.name}", flush=True)
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        with open(self.folder / f"{name}.log", "w") as log:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=log, stderr=subprocess.STDOUT)
+        # ngspice's notes go to stderr, in a file of their own, so that none can land inside a
+        # printed value on stdout
+        with open(self.folder / f"{name}.log", "w") as log, open(self.folder / f"{name}.err", "w") as notes:
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=log, stderr=notes)
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         self.cpu[name] = round(after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime, 2)
         text = (self.folder / f"{name}.log").read_text(errors="replace")
-        problems = trouble(text)
+        problems = trouble(text) + trouble((self.folder / f"{name}.err").read_text(errors="replace"))
         missing = [output for output in outputs if not (self.folder / output).is_file()]
         if done.returncode != 0 or problems or missing:
             reason = "; ".join(problems[:2]) or (f"no {', '.join(missing)}" if missing else "")
-            raise BlockError(f"{name} failed (exit {done.returncode}): {reason}; see {self.folder / name}.log")
+            raise BlockError(f"{name} failed (exit {done.returncode}): {reason}; see {self.folder / name}.log and .err")
         print(f"  {name}: {self.cpu[name]:.1f} s of CPU", flush=True)
         return text
 
