@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy.signal import lfilter
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from urbsar.waves import WaveError, column, crossings, read_table  # noqa: E402
@@ -48,12 +49,16 @@ def strobe_delay(table, vdd):
     return float(np.median(delays))
 
 
-def preamp_lag(table, vdd, smallest=0.3e-3, largest=8e-3):
-    """Return the preamp's time constant from the half-way delays of its small steps.
+def preamp_lag(table, vdd, smallest=0.3e-3, largest=20e-3, step=5e-12, lags=np.arange(0.1e-9, 4.0e-9, 0.01e-9)):
+    """Return the preamp's time constant, fitted as one pole from the top plate to its output.
 
-    Steps of the top plate after calibration, between a rising edge and the next falling
-    edge, small enough to keep the preamp linear, are used. The half-way delay of a single
-    pole is its time constant times ln 2.
+    In every clock after calibration whose top plate moves by a small step from the rising edge
+    to the falling one (so that the preamp stays linear), the top plate from 10 ns before the rising edge is passed through one pole,
+    and the preamp's output from 0.5 ns after that edge to 0.1 ns before the falling one is
+    fitted to it with a gain and an offset of its own. The lag with the least summed residual,
+    each window's scaled by its output swing, is returned. A half-way delay is not used: the top
+    plate settles along its own time constant, and the latch's kickback moves the output at
+    every strobe, so single delays scatter over several nanoseconds.
     """
     time = column(table, "time")
     clock, top = column(table, "clk"), column(table, TOP)
@@ -61,26 +66,36 @@ def preamp_lag(table, vdd, smallest=0.3e-3, largest=8e-3):
     done = crossings(time, column(table, "cal_done"), vdd / 2)
     if len(done) == 0:
         raise WaveError("cal_done never rose")
-    delays = []
+    windows = []
     for rise in crossings(time, clock, vdd / 2):
         if rise < done[0] + PERIOD:
             continue
-        fall = rise + PERIOD / 2 - 0.1e-9
-        inside = (time >= rise - 0.5e-9) & (time <= fall)
-        if inside.sum() < 10:
+        first, last = rise + 0.5e-9, rise + PERIOD / 2 - 0.1e-9
+        if first - 10e-9 < time[0] or last > time[-1]:
             continue
-        window = time[inside]
-        start_top, end_top = top[inside][0], np.interp(fall, time, top)
-        start_out, end_out = output[inside][0], np.interp(fall, time, output)
-        if not smallest <= abs(end_top - start_top) <= largest or abs(end_out - start_out) < 1e-3:
+        grid = np.arange(first - 10e-9, last, step)
+        inside = grid >= first
+        drive, response = np.interp(grid, time, top), np.interp(grid, time, output)
+        swing = abs(drive[-1] - np.interp(rise, time, top))
+        if not smallest <= swing <= largest or np.ptp(response[inside]) < 1e-3:
             continue
-        half_top = crossings(window, top[inside], (start_top + end_top) / 2, end_top > start_top)
-        half_out = crossings(window, output[inside], (start_out + end_out) / 2, end_out > start_out)
-        if len(half_top) and len(half_out):
-            delays.append(half_out[0] - half_top[0])
-    if len(delays) < 5:
-        raise WaveError(f"only {len(delays)} small steps to read the preamp's delay from")
-    return float(np.median(delays)) / math.log(2)
+        windows.append((drive, response, inside))
+    if len(windows) < 5:
+        raise WaveError(f"only {len(windows)} small steps to fit the preamp's lag to")
+    residuals = []
+    for lag in lags:
+        decay = math.exp(-step / lag)
+        total = 0.0
+        for drive, response, inside in windows:
+            filtered = lfilter([1 - decay], [1, -decay], drive - drive[0], zi=[0.0])[0] + drive[0]
+            basis = np.vstack([filtered[inside], np.ones(inside.sum())]).T
+            fitted = basis @ np.linalg.lstsq(basis, response[inside], rcond=None)[0]
+            total += float(np.sum((fitted - response[inside]) ** 2)) / np.ptp(response[inside]) ** 2
+        residuals.append(total)
+    best = int(np.argmin(residuals))
+    if best in (0, len(lags) - 1):
+        raise WaveError(f"the preamp's lag fits best at the end of the range searched ({lags[best] * 1e9:.2f} ns)")
+    return float(lags[best])
 
 
 def main(argv=None):
