@@ -12,7 +12,7 @@ from . import model
 from .benchenv import SetupError, bench_environment
 from .blocks import BlockError, run_blocks
 from .codes import cal_cycles, conversion_errors, worst_error
-from .powerbench import BenchError, simulate, testbench_core
+from .powerbench import BenchError, simulate_or_rerun, testbench_core
 from .waves import WaveError, column, crossings, value_at
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -54,7 +54,7 @@ def main(argv=None):
         return 2
     try:
         # converter on transistors
-        table = simulate(folder, "levels", levels_deck(header, netlist))
+        table = simulate_or_rerun(folder, "levels", levels_deck(header, netlist))
         rows = conversion_errors(table, vdd, VREF)
         error, _ = worst_error(rows)
         cycles = cal_cycles(table, vdd)

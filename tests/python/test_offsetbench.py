@@ -1,6 +1,8 @@
-"""Tests of the offset bench's deck and its rerun"""
+"""Tests of the offset bench's deck and of the rerun that the transistor benches share"""
 
-from urbsar import offsetbench
+import pytest
+
+from urbsar import offsetbench, powerbench
 
 
 def test_deck_takes_the_corner_from_the_header():
@@ -13,7 +15,7 @@ def test_deck_takes_the_corner_from_the_header():
 
 
 def test_rerun_deck_tightens_the_charge_tolerance_and_writes_its_own_table():
-    deck = offsetbench.offset_deck("h", "n", 1e-16)
+    deck = powerbench.rerun_deck(offsetbench.offset_deck("h", "n"), "offset")
     assert ".option chgtol=1e-16\n.tran " in deck
     assert "wrdata offset_rerun.dat" in deck
     assert "wrdata offset.dat" not in deck
@@ -22,6 +24,11 @@ def test_rerun_deck_tightens_the_charge_tolerance_and_writes_its_own_table():
 def test_stop_instant_is_read_from_the_log(tmp_path):
     (tmp_path / "offset.log").write_text(
         "doAnalyses: TRAN:  Timestep too small; time = 4.60554e-06, timestep = 1.25e-21: cause unrecorded.\n")
-    assert offsetbench.stopped(tmp_path, "offset") == 4.60554e-06
+    assert powerbench.stopped(tmp_path, "offset") == 4.60554e-06
     (tmp_path / "offset.log").write_text("Error: no such vector\n")
-    assert offsetbench.stopped(tmp_path, "offset") is None
+    assert powerbench.stopped(tmp_path, "offset") is None
+
+
+def test_rerun_of_a_deck_without_its_table_fails():
+    with pytest.raises(powerbench.BenchError):
+        powerbench.rerun_deck("* deck\n.tran 1n 1u\n.control\nrun\n.endc\n", "levels")
