@@ -2,7 +2,7 @@
 .include converter.inc
 
 .param vdd = 1.2
-.param tconvert = {tramp + 110 * period}
+.param tconvert = {trelease - 0.3 * period + 62 * period}
 .param tsine = {tconvert + 144 * period}
 .param tstop = {tconvert + 291 * period}
 

@@ -1,11 +1,11 @@
 * urbsar converter testbench core
 * Shared by the whole-converter benches. The including deck defines the input
 * source vsrc and the run. The supplies, references and clock ramp together,
-* and rst_n is released 2 us after they are all final.
+* and rst_n is released 1 us after they are all final (see the design notes).
 
 .param period = {1 / 24e6}
-.param tramp = 1u
-.param trelease = {tramp + 2u + 0.3 * period}
+.param tramp = 0.5u
+.param trelease = {tramp + 1u + 0.3 * period}
 
 * supplies and references
 vsupply vdd_source 0 pwl(0 0 {tramp} {vdd})

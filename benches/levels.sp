@@ -3,7 +3,7 @@
 
 .param vdd = 1.2
 .param fin = 977k
-.param tconvert = {tramp + 110 * period}
+.param tconvert = {trelease - 0.3 * period + 62 * period}
 .param tlevels = {tconvert - 6 * period}
 .param tstop = {tconvert + 99 * period}
 

@@ -13,11 +13,12 @@
 .param tramp = 0.5u
 .param step = 32u
 
-* The harness holds the top plate on vcm for 13 clocks after the ramp (SETTLE_CLOCKS + 1),
+* The harness holds the top plate on vcm for 4 clocks after the ramp (SETTLE_CLOCKS + 1),
 * searches for 12 clocks, releases reset and calibrates for 63, and searches again for 12.
-* Reset is released 1.0 us after the ramp instead of the 2 us of the reset rule, because
-* the bias current is within 0.003 % of its final value 0.1 us after the ramp at ss, -40 C.
-.param settle = 13
+* The untrimmed search starts 0.17 us and reset is released 0.67 us after the ramp, in place
+* of the 2 us of the reset rule, because the bias current is within 0.003 % of its final
+* value 0.1 us after the ramp at ss, -40 C.
+.param settle = 4
 .param tstop = {tramp + (settle + 87) * period}
 
 * supplies and references

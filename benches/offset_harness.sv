@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module offset_harness #(
-    parameter int SETTLE_CLOCKS = 12,
+    parameter int SETTLE_CLOCKS = 3,
     parameter int SEARCH_BITS = 11
 ) (
     input  logic                   clk,

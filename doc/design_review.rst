@@ -53,7 +53,8 @@ release the next six, the last two of which release 0.3 carries.
      - moderate
      - rst_n is held 2 us after the supplies and references are final, and settle_us counts from the
        end of the ramp, floored at 0
-     - startup bench; levels and convert benches release reset 2 us after the ramp
+     - startup bench; the levels, convert and power benches release reset 1 us after a 0.5 us
+       ramp, a harder case than the rule
    * - The controller at 24 MHz takes 60 to 86 uW ungated, against a 50 uW line
      - moderate
      - Clock-gate the select, trim and output banks, and let the one-hot select be the search state
@@ -75,11 +76,11 @@ release the next six, the last two of which release 0.3 carries.
    * - The reset rule named only vdd, so calibration could run while vcm or vrefh were still
        rising and lock a wrong trim code
      - serious
-     - Reset must stay asserted until 2 us after vdd, vrefh, vcm and clk are all final, and the
-       benches follow that rule
-     - levels, convert and power benches (vdd, vrefh, vcm and the clock ramp together, rst_n 2 us
-       later); the offset bench, which has no vrefh, releases reset 1.0 us after its ramp, where its
-       bias is within 0.003 % of its final current
+     - Reset must stay asserted until 2 us after vdd, vrefh, vcm and clk are all final
+     - levels, convert and power benches (vdd, vrefh, vcm and the clock ramp together, rst_n 1 us
+       later, half the rule's wait); the offset bench, which has no vrefh, releases reset 0.67 us
+       after its ramp; the bias is within 0.003 % of its final current 0.1 us after the ramp at
+       ss, -40 C
    * - CI took 72 to 111 minutes on 8 cores, 461 CPU-minutes in the slower run, so a run on a
        2-core machine would miss the 120-minute limit; the power bench's kit-cell run alone took
        66 to 100 CPU-minutes and each offset run 1.6 to 3

@@ -17,7 +17,6 @@ from .waves import WaveError, column, crossings, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 1 / 24e6
-TRAMP = 1e-6
 LEAD_CLOCKS = 2
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 OUTPUTS = ["sample", "cal"] + [f"sel{k}" for k in range(32)] + [f"b{i}" for i in range(5)] + \
@@ -37,12 +36,20 @@ def testbench_core():
     return re.sub(r"(?m)^\.include \.\./", f".include {ROOT}/", text)
 
 
+def ramp_time():
+    """Return the supply ramp of the converter testbench (its tramp parameter), in s."""
+    found = re.search(r"(?m)^\.param tramp = ([0-9.]+)u$", (ROOT / "benches" / "converter.inc").read_text())
+    if not found:
+        raise BenchError("benches/converter.inc sets no tramp in microseconds")
+    return float(found.group(1)) * 1e-6
+
+
 def converter_deck(header, netlist):
     return f"""* urbsar power: converter record
 .include {header}
 .include {netlist}
 {testbench_core()}
-.param tconvert = {{tramp + 110 * period}}
+.param tconvert = {{trelease - 0.3 * period + 62 * period}}
 .param tstop = {{tconvert + 39 * period}}
 
 * -1 dBFS near-Nyquist tone
@@ -237,8 +244,9 @@ def controller_power(folder, header, gates, state_map, record, vdd, start, stop)
             raise StateError(f"the RTL replay's {name} differs from the converter run's")
 
     # start a quarter period into a high phase, a few clocks before the window
-    edge = np.floor((start - TRAMP) / PERIOD)
-    shift = TRAMP + (edge - LEAD_CLOCKS) * PERIOD + PERIOD / 4
+    ramp = ramp_time()
+    edge = np.floor((start - ramp) / PERIOD)
+    shift = ramp + (edge - LEAD_CLOCKS) * PERIOD + PERIOD / 4
     conditions = initial_conditions(read_state_map(state_map), dump, round(shift * 1e12), vdd, "xcontroller")
     print(f"starting the kit cells at {shift * 1e6:.4f} us from {len(conditions)} storage node voltages", flush=True)
 

@@ -98,3 +98,18 @@ def test_controller_deck_starts_in_a_high_phase_from_the_state():
     assert "vreset rst_n 0 {vdd}" in deck
     assert ".ic v(xcontroller.x_1_.net5)=1.2" in deck
     assert "uic" not in deck
+
+
+def test_ramp_is_read_from_the_converter_testbench():
+    from urbsar.powerbench import ROOT, ramp_time
+    text = (ROOT / "benches" / "converter.inc").read_text()
+    assert f".param tramp = {ramp_time() * 1e6:g}u" in text
+
+
+def test_missing_ramp_fails(monkeypatch, tmp_path):
+    from urbsar import powerbench
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "converter.inc").write_text("* no ramp here\n")
+    monkeypatch.setattr(powerbench, "ROOT", tmp_path)
+    with pytest.raises(powerbench.BenchError):
+        powerbench.ramp_time()
