@@ -10,13 +10,13 @@
 
 * Decision instant after a select edge of this bench, at each corner, from
 * scripts/decision_timing.py on the levels waveforms of that corner (signoff sim of levels
-* on 2026-12-24, schematic). A select reaches the rdac 0.26 ns after the rising clock
-* edge, the strobe rises 0.11 to 0.25 ns after the falling edge, and the preamp's time
-* constant is 0.74 to 1.29 ns, so the comparator decides on the top plate as it was that
-* long before the strobe.
-.param decide_tt = 19.83n
-.param decide_ss = 19.49n
-.param decide_ff = 19.90n
+* on 2026-12-25, extracted rdac, band-limited preamp). A select reaches the rdac 0.26 ns
+* after the rising clock edge, the strobe rises 0.11 to 0.25 ns after the falling edge, and
+* the preamp's time constant, fitted as one pole, is 1.16 to 1.78 ns, so the comparator
+* decides on the top plate as it was that long before the strobe.
+.param decide_tt = 19.31n
+.param decide_ss = 19.00n
+.param decide_ff = 19.47n
 .csparam decide = {vdd < 1.14 ? decide_ss : vdd > 1.26 ? decide_ff : decide_tt}
 
 .include ../circuits/sampler.spice

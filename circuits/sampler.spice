@@ -56,24 +56,35 @@ xconvbuf1 convraw convb vdd vss sampler_inv
 xconvbuf2 convb conv vdd vss sampler_inv wn=0.5u wp=1u
 
 * top-plate switch to vcm
-* short NMOS channel keeps the ff_hot leakage of the floating top plate low
-xtopn top topn vcm vss sg13_lv_nmos w=4u l=0.2u ng=2
+* The 0.4 um channel has a lower threshold than 0.2 um, so the tracking current moves its
+* resistance less: 3.07 and 2.77 kOhm at +-10 mV against 3.73 and 3.15 kOhm for 4u/0.2u at
+* ss_cold, for 1.0 nA of leakage at ff_hot against 0.68 nA
+xtopn top topn vcm vss sg13_lv_nmos w=3u l=0.4u ng=2
 xtopp top topp vcm vdd sg13_lv_pmos w=1u l=0.2u
 
+* well of the bottom PMOS switches: on vin while tracking, so that the PMOS has no body
+* effect at mid-rail, on vdd while holding, so that no bottom plate forward-biases it
+* pulls the well to vin, from inside the same well
+xwelltrack well botp vin well sg13_lv_pmos w=2u l=0.13u
+* pulls the well to vdd, in a vdd well so that its drain never forward-biases
+xwellhold well botn vdd vdd sg13_lv_pmos w=2u l=0.13u
+* the well's junction to the substrate, estimated for about 100 um2 and 80 um of edge
+cwell well vss 50f
+
 * bottom segments, unit 1.5u/1.5u, weighted like the caps
-* bottom plate on the shared drain finger
+* bottom plate on the shared drain finger, PMOS bodies on the switched well
 xbn0 bp0 botn vin vss sg13_lv_nmos w=1.5u l=0.5u ng=2
-xbp0 bp0 botp vin vdd sg13_lv_pmos w=1.5u l=0.2u ng=2
+xbp0 bp0 botp vin well sg13_lv_pmos w=1.5u l=0.2u ng=2
 xbn1 bp1 botn vin vss sg13_lv_nmos w=3u l=0.5u ng=4
-xbp1 bp1 botp vin vdd sg13_lv_pmos w=3u l=0.2u ng=4
+xbp1 bp1 botp vin well sg13_lv_pmos w=3u l=0.2u ng=4
 xbn2 bp2 botn vin vss sg13_lv_nmos w=6u l=0.5u ng=8
-xbp2 bp2 botp vin vdd sg13_lv_pmos w=6u l=0.2u ng=8
+xbp2 bp2 botp vin well sg13_lv_pmos w=6u l=0.2u ng=8
 xbn3 bp3 botn vin vss sg13_lv_nmos w=12u l=0.5u ng=16
-xbp3 bp3 botp vin vdd sg13_lv_pmos w=12u l=0.2u ng=16
+xbp3 bp3 botp vin well sg13_lv_pmos w=12u l=0.2u ng=16
 xbn4 bp4 botn vin vss sg13_lv_nmos w=24u l=0.5u ng=32
-xbp4 bp4 botp vin vdd sg13_lv_pmos w=24u l=0.2u ng=32
+xbp4 bp4 botp vin well sg13_lv_pmos w=24u l=0.2u ng=32
 xbn5 bp5 botn vin vss sg13_lv_nmos w=1.5u l=0.5u ng=2
-xbp5 bp5 botp vin vdd sg13_lv_pmos w=1.5u l=0.2u ng=2
+xbp5 bp5 botp vin well sg13_lv_pmos w=1.5u l=0.2u ng=2
 
 * vin rail to the segments, about 150 um
 cwvin vin vss 15f

@@ -87,8 +87,11 @@ The delay between top-plate and bottom-plate opening was 5.8 ns
 The sampler's on-resistance varies by 450 Ohm at ss_cold
    At 1.08 V and -40 C neither device of a transmission gate conducts well near mid-rail, so the
    sampler's resistance over the input range moves from 32 to 480 Ohm (ron bench). With the 0.85 pF
-   array that is about 390 ps of signal-dependent delay, against 150 ps in the plan. The bootstrapped
-   switch in later work removes it. The tt and ff_hot variations (85 and 35 ps) are within budget.
+   array that is about 390 ps of signal-dependent delay, against 150 ps in the plan. The tt and
+   ff_hot variations (85 and 35 ps) are within budget. The PMOS switches' switched well (see the
+   SNDR entries under Model) brings the largest resistance at ss_cold to 275 Ohm (ron bench,
+   signoff sim on a copy of the tree, 2026-12-25); the bootstrapped switch of later work would
+   remove the rest.
 
 Comparator
 ----------
@@ -277,9 +280,74 @@ The model's SNDR misses its row at ss_cold
    loads of half the resistance, so that the gain stays near 6.9. The comparator's noise estimate
    fell from 221 to 183 uV at tt and from 201 to 166 uV at ss_cold, and the SNDR rose to 57.92 dB
    at tt and 56.27 dB at ss_cold, for about 22 uW more. It is not kept either: alone it leaves
-   ss_cold below 57 dB, and its cost in power and input capacitance wants a plan that weighs it
-   with a lower preamp bandwidth and a bootstrapped sampling switch, which the specification names
-   as later work. The row stays pending.
+   ss_cold below 57 dB for its cost in power and input capacitance.
+
+The sampler's PMOS switches were held off near mid-rail by their body
+   A DC sweep of one bottom segment unit (NMOS 1.5/0.5 um and PMOS 1.5/0.2 um, two fingers each)
+   at ss_cold showed why the span above is so wide: with its n-well on vdd the PMOS hardly conducts
+   below 0.65 V, and the gate's worst resistance is 16.1 kOhm at 0.59 V. With the well on the
+   PMOS's own source it is 8.4 kOhm at 0.60 V. The bottom PMOS switches now sit in one n-well that
+   a PMOS inside it ties to vin while the sampler tracks, and a PMOS in a vdd well pulls to vdd
+   while it holds, so that no bottom plate, which swings over the whole reference range during the
+   conversion, forward-biases the well's junctions. The well's own junction to the substrate is an
+   estimated 50 fF on vin. The switches and the array are unchanged, so the junction load on the
+   bottom plates in the MSB trials is too. In the model bench at ss_cold (signoff sim on a copy of
+   the tree, 2026-12-25) the delay span fell from 441 to 253 ps and the SNDR rose from 56.09 to
+   56.89 dB, with msb_settling unchanged at 0.175 LSB.
+
+   The top-plate switch's slope-borne error (0.48 mV at 2.5 V/us) came from its NMOS at 0.2 um,
+   whose resistance at the 0.5 V common mode moves from 3.15 to 3.73 kOhm between -10 and +10 mV
+   of tracking current drop at ss_cold. The kit's longer channels have the lower threshold, so a
+   3/0.4 um NMOS gives 2.77 and 3.07 kOhm there, for 1.0 nA of leakage at ff_hot with the top
+   plate at 0 V against 0.68 nA (DC sweeps, 2026-12-25). With it the error fell to 0.20 mV and
+   the SNDR at ss_cold rose to 57.19 dB, and the charge that the switch leaves on the top plate
+   went from -1.91 to -1.78 mV there. A 4/0.5 um NMOS gave 0.10 mV and 57.23 dB, but 1.5 nA of
+   leakage and -2.95 mV of charge for the trim to cancel, and is not kept.
+
+The comparator noise held the SNDR under the 1 dB margin
+   With the sampler mended the model gave 57.19, 57.60 and 57.28 dB at ss_cold, tt and ff_hot,
+   noise now the largest term (200, 221 and 251 uV at the input). The preamp's pole (about
+   200 MHz at ss_cold, 300 MHz at ff_hot) lets the latch sample its noise over a band several
+   times wider than the signal at the strobe needs. A cap_cmim across the preamp's outputs lowers
+   that pole; each size ran through the model bench at ss_cold and ff_hot (signoff sim on a copy
+   of the tree, 2026-12-25, with the decision instant of the unmended preamp):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Capacitor
+        - Pole at ss_cold
+        - Noise at ss_cold / ff_hot
+        - SNDR at ss_cold / ff_hot
+      * - none
+        - 203 MHz
+        - 200 / 251 uV
+        - 57.19 / 57.28 dB
+      * - 2 x 2 um
+        - 123 MHz
+        - 162 / 210 uV
+        - 57.58 / 57.74 dB
+      * - 2.4 x 2.4 um
+        - 105 MHz
+        - 152 / 198 uV
+        - 57.70 / 57.86 dB
+      * - 2.8 x 2.8 um
+        - 90 MHz
+        - 142 / 186 uV
+        - 57.81 / 57.99 dB
+
+   The price is time: the comparator decides on the top plate as it was one preamp time constant
+   before the strobe, so a slower preamp leaves the MSB trials less time to settle. With the
+   2.8 um capacitor the levels waveforms gave a lag of 2.06 ns at ss_cold, the decision instant
+   moved from 19.49 to 18.71 ns after the select edge, and msb_settling rose to 0.218 LSB against
+   its 0.25 LSB row; a levels run at ff_hot stopped on a too small time step in the latch and
+   was rerun. The 2.4 um capacitor is kept: it gives most of the gain and leaves more of the
+   settling row's margin. Its lag, fitted on the levels waveforms (signoff sim on a copy of the
+   tree, 2026-12-25), is 1.78, 1.37 and 1.16 ns at ss_cold, tt and ff_hot, which puts the
+   decision 19.00, 19.31 and 19.47 ns after the select edge; with those instants the model bench
+   gave 57.70, 58.20 and 57.87 dB and msb_settling 0.200, 0.098 and 0.045 LSB at ss_cold, tt and
+   ff_hot (same date), which meets the SNDR row at every corner, 0.3 dB short of the 1 dB margin
+   at ss_cold. The figures of the CI run are in the README.
 
 Testbenches
 -----------
@@ -361,3 +429,40 @@ make check missed its CPU budget
      dac_settle runs only with the crossings.
    * The power bench's kit-cell controller (25,116 equations) stopped with 'Timestep too small'
      at 0.74 us with reltol = 1e-3 (run by hand on the CI run's deck), so it keeps 1e-4.
+   * The levels, convert and power benches released reset 2 us after a 1 us ramp, the reset
+     rule's wait, which left 72 of the levels record's 233 clocks before calibration. They now
+     release it 1 us after a 0.5 us ramp, a harder case than the rule, since the bias current is
+     within 0.003 % of its final value 0.1 us after the ramp at ss, -40 C and the startup bench
+     checks the rule itself. The offset harness starts its untrimmed search 4 clocks after the
+     ramp in place of 13. A levels run at tt took 10.5 CPU-minutes in place of 11.6 beside the
+     same circuit with the old timing, and gave the same codes and trim code (signoff sim on
+     copies of the tree, 2026-12-25); the offset bench's first four samples at each temperature,
+     on the mended sampler, gave untrimmed offsets of 0.78 to 5.0 mV and trimmed ones within
+     0.21 mV. A kit-cell
+     controller run with a 2 ns largest step took 20 CPU-minutes against about 23, and with
+     5 ns or 10 ns it stopped on a too small time step, so it keeps the 1 ns step.
+
+The preamp's lag read from single steps scattered over nanoseconds
+   scripts/decision_timing.py read the preamp's time constant as the half-way delay of each
+   small top-plate step, over ln 2. In the levels waveforms of the CI run of commit f95f129 those
+   delays ran from 0.2 to 4.5 ns at ss_cold, because the top plate settles along its own time
+   constant and the latch's kickback moves the preamp's output at every strobe; their median gave
+   1.89 ns there, against 0.79 ns from the preamp's .noise pole. The reader now fits one pole from
+   the top plate to the preamp's output over every small step after calibration: 0.96, 0.82 and
+   0.71 ns at ss_cold, tt and ff_hot on the same waveforms. The decision instants that the
+   model's settling run used (19.49, 19.83 and 19.90 ns) had come from the old reader and were
+   early by up to 0.33 ns, so its msb_settling figures erred on the safe side.
+
+A note of ngspice landed inside a printed value
+   The model's reference run printed its tap voltages on stdout while ngspice wrote a
+   gmin-stepping note on stderr into the same log, and at ff_hot the note split the line of tap
+   28, so the model bench stopped with no value (signoff sim on a copy of the tree,
+   2026-12-25). Each block run now writes stderr to a file of its own, and both are checked.
+
+A levels run at ff_hot stopped in the latch
+   With the 2.8 um band-limit capacitor, the levels record at ff_hot stopped on a too small time
+   step 5.48 us in, 0.5 ns after a strobe with 19 mV across the preamp's outputs, after the step
+   had grown to 61 ps (signoff sim on a copy of the tree, 2026-12-25): the failure that the
+   offset runs meet. The rerun with chgtol = 1e-16 that the offset bench makes now lives beside
+   simulate() in urbsar/powerbench.py, and the levels bench and the power bench's converter run
+   use it too.
