@@ -442,6 +442,10 @@ make check missed its CPU budget
      controller run with a 2 ns largest step took 20 CPU-minutes against about 23, and with
      5 ns or 10 ns it stopped on a too small time step, so it keeps the 1 ns step.
 
+   In the CI run of commit f3638dd make check took 2199 s and its simulations 167 CPU-minutes,
+   within the 180 CPU-minute budget: offset 55 (four records rerun), levels 48, power 31,
+   convert 21, the model and its planted fault 8, rdac_ron 3.
+
 The preamp's lag read from single steps scattered over nanoseconds
    scripts/decision_timing.py read the preamp's time constant as the half-way delay of each
    small top-plate step, over ln 2. In the levels waveforms of the CI run of commit f95f129 those

@@ -90,9 +90,10 @@ release the next six, the last two of which release 0.3 carries.
        against the RTL once a clock. The offset run ends one clock after its second search and
        releases reset 1.0 us after the ramp, and the comparator characterisation runs only with
        the crossings. The offset bench holds the array's units alone in place of the static cdac,
-       and dac_settle gave way to the model's shorter settling run. In the CI run of commit
-       8695e0e make check took 36.5 minutes and its simulations 181 CPU-minutes, still about 1 %
-       over the budget, and the item stays open with those figures
+       and dac_settle gave way to the model's shorter settling run. The converter benches release
+       reset 1 us after a 0.5 us ramp, and the offset search starts 4 clocks after its ramp. In
+       the CI run of commit f3638dd make check took 36.7 minutes and its simulations
+       167 CPU-minutes
      - CI's own figures: make check's wall and CPU time and each bench's run time, printed by
        .ci/run and kept in the README
    * - ss_cold: the MSB trials left 0.98 LSB 16 ns after a select change, an error that becomes DNL
@@ -113,20 +114,24 @@ release the next six, the last two of which release 0.3 carries.
        so once with chgtol = 1e-16, the same deck simulated more accurately, and a rerun that stops
        again fails the bench
      - offset rows (40 samples at -40 C and 85 C, ss_cold); all 80 gave their figures in the CI
-       run of commit 8695e0e, three of them after a rerun
+       run of commit f3638dd, four of them after a rerun; levels and the power bench's converter
+       run rerun the same way
    * - circuits/rdac.spice is written by a script while the README called every block hand-written
      - minor
      - The README names rdac.spice as written by scripts/gen_rdac.py, which is kept beside it
      - the README's table of folders
    * - The comparator's .noise estimate (193 to 235 uV) is twice the 120 uV of the SNDR budget
      - serious
-     - Open. The model bench now carries the estimate (201 to 251 uV at the input, with 90 to
-       113 uV from the reference node) into its SNDR, which is 57.56 dB at tt and 57.23 dB at
-       ff_hot, under the 1 dB margin; the preamp is not mended yet
-     - model bench at every corner (sndr row, pending)
+     - A cap_cmim across the preamp's outputs lowers its pole from about 200 to 105 MHz at
+       ss_cold; the estimate is now 152 to 198 uV at the input (80 to 96 uV from the reference
+       node), and the decision instants of the settling run come from the slower preamp
+     - model bench at every corner: sndr row met, 57.70 to 58.20 dB in the CI run of commit
+       f3638dd, 0.3 dB short of the 1 dB margin at ss_cold; msb_settling row
    * - ss_cold: the sampler's signal-dependent delay (390 ps) is 2.6 times the plan's 150 ps
      - serious
-     - Open. The model's sampler run measures a 441 ps span and a 0.48 mV slope-borne error from
-       the top-plate switch, which bring the SNDR to 56.09 dB at ss_cold; three sizings of the
-       switches did not reach 57 dB without breaking the MSB settling row (design notes)
-     - model bench at ss_cold (sndr row, pending)
+     - The bottom PMOS switches sit in a well switched to vin while tracking and to vdd while
+       holding, and the top-plate NMOS went from 4/0.2 to 3/0.4 um: the span fell to 246 ps and
+       the slope-borne error from 0.48 to 0.20 mV at ss_cold (design notes); the span is still
+       1.6 times the plan's, which the model carries into its SNDR
+     - model bench at every corner (sndr row, met in the CI run of commit f3638dd); ron bench
+       (275 Ohm at ss_cold)
