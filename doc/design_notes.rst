@@ -128,11 +128,12 @@ The comparator noise is about twice its budget
 Crossings of the ranges
 -----------------------
 
-Each block's shortest bench ran once outside CI at four crossings of the specification's
-ranges, with ``signoff sim signoff/crossings/urbsar.toml dac_settle ron startup comparator_char``
-on 2026-12-24 (schematic of every block, the string at 16 kOhm; ``make crossings`` runs the same).
-The corners are slow MOS at 1.08 V and 85 C with slow passives (ss_hot), fast MOS at 1.08 V and
-85 C with fast passives (ff_hot_low), slow MOS with fast passives at 1.08 V and -40 C
+Each block's shortest bench ran outside CI at four crossings of the specification's ranges, with
+``make crossings`` (``signoff sim signoff/crossings/urbsar.toml dac_settle ron startup
+comparator_char`` at the four corners below), on a clean clone of commit f3638dd on 2026-12-25
+(schematic of every block, the string at 16 kOhm, the mended sampler and the band-limited
+preamp). The corners are slow MOS at 1.08 V and 85 C with slow passives (ss_hot), fast MOS at
+1.08 V and 85 C with fast passives (ff_hot_low), slow MOS with fast passives at 1.08 V and -40 C
 (ss_cold_fast_passives), and fast MOS with slow passives at 1.32 V and -40 C
 (ff_cold_slow_passives).
 
@@ -150,36 +151,40 @@ The corners are slow MOS at 1.08 V and 85 C with slow passives (ss_hot), fast MO
      - 0
      - 0
    * - ron sampler_max_ohm
-     - 261
-     - 118
-     - 480
-     - 75
+     - 189
+     - 96
+     - 275
+     - 62
    * - ron mux_max_ohm
      - 4826
      - 3103
      - 5089
      - 1939
    * - dac_settle settle_max_lsb (at most 0.25)
-     - 0.125
-     - 0.022
-     - 0.036
-     - 0.035
+     - 0.078
+     - 0.014
+     - 0.023
+     - 0.019
    * - dac_settle first_share
-     - 0.37 %
-     - 0.09 %
-     - 0.21 %
-     - 0.13 %
+     - 0.33 %
+     - 0.07 %
+     - 0.20 %
+     - 0.10 %
    * - comparator_char offset, trim step, trim range
-     - 0.12 mV, 0.22 mV, -15.0 to 14.5 mV
-     - stopped
-     - stopped
-     - stopped
+     - 0.12 mV, 0.22 mV, -14.5 to 14.5 mV
+     - 0.14 mV, 0.28 mV, -17.5 to 17.5 mV
+     - 0.10 mV, 0.20 mV, -14.0 to 13.5 mV
+     - 0.16 mV, 0.32 mV, -20.5 to 20.0 mV
 
-The start-up, the switches and the DAC settling hold at every crossing. The comparator
-characterisation stopped with 'Timestep too small' at three of the four crossings (at 1.35 us,
-0.19 us and 63 ns, with ngspice naming node vdd), the same numerical failure as in the offset
-bench below, so the comparator at those crossings is not characterised. This stays listed in
-signoff/pending as crossings_comparator.
+The start-up, the switches, the DAC settling and the comparator hold at every crossing. The
+first run of these benches, on 2026-12-24 before the sampler and the preamp were mended, had the
+same start-up and mux figures, a sampler of 261, 118, 480 and 75 Ohm, and dac_settle errors of
+0.125, 0.022, 0.036 and 0.035 LSB with the decision instants of the old lag reader; its
+comparator characterisation stopped with 'Timestep too small' at three of the four crossings (at
+1.35 us, 0.19 us and 63 ns, with ngspice naming node vdd), the numerical failure of the offset
+runs below. On the mended circuits all four finished. The failure depends on the step sizes that
+a circuit happens to lead to, so a later change can bring it back; comparator_char has no rerun
+of its own.
 
 Controller
 ----------
