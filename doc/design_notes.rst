@@ -449,7 +449,11 @@ make check missed its CPU budget
 
    In the CI run of commit f3638dd make check took 2199 s and its simulations 167 CPU-minutes,
    within the 180 CPU-minute budget: offset 55 (four records rerun), levels 48, power 31,
-   convert 21, the model and its planted fault 8, rdac_ron 3.
+   convert 21, the model and its planted fault 8, rdac_ron 3. The CI run of commit 8166fea, with
+   the same circuits and benches, took 2252 s and 181 CPU-minutes (offset 60, levels 53, power 32,
+   convert 24): every bench ran about 9 % slower on the machine. The power bench's window is
+   therefore one conversion (sampling and ten trials, one period at 2 MS/s) in place of two,
+   which shortens the kit-cell controller run from 27 to 15 clocks.
 
 The preamp's lag read from single steps scattered over nanoseconds
    scripts/decision_timing.py read the preamp's time constant as the half-way delay of each

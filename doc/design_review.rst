@@ -34,7 +34,8 @@ release the next six, the last two of which release 0.3 carries.
    * - The power run with the controller as kit cells takes 27 to 35 CPU-minutes, over the default
        time-out
      - serious
-     - The power bench has its own minutes setting and a record of calibration plus two conversions
+     - The power bench has its own minutes setting and a record of calibration plus the
+       conversions around its one-conversion window
      - CI wall time, recorded in the README
    * - Release 0.2 needs DRC, LVS and extraction of the string, and no locked configuration of kind
        analog exists to judge them

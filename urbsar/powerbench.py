@@ -50,7 +50,7 @@ def converter_deck(header, netlist):
 .include {netlist}
 {testbench_core()}
 .param tconvert = {{trelease - 0.3 * period + 62 * period}}
-.param tstop = {{tconvert + 39 * period}}
+.param tstop = {{tconvert + 27 * period}}
 
 * -1 dBFS near-Nyquist tone
 bsource vsrc 0 v = 0.5 + 0.4456 * sin(6.283185307 * 977k * time)
@@ -193,8 +193,12 @@ def simulate_or_rerun(folder, name, text):
     return simulate(folder, f"{name}_rerun", rerun_deck(text, name))
 
 
-def window(table, vdd, first=1, count=2):
-    """Return the span from the start of sampling of conversion first to that of first + count."""
+def window(table, vdd, first=1, count=1):
+    """Return the span from the start of sampling of conversion first to that of first + count.
+
+    One conversion, sampling and ten trials, is one period of the converter at 2 MS/s; the
+    second conversion after calibration is taken, so that the first one's start has passed.
+    """
     time = column(table, "time")
     done = crossings(time, column(table, "cal_done"), vdd / 2)
     if len(done) == 0:
