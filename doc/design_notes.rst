@@ -453,7 +453,9 @@ make check missed its CPU budget
    the same circuits and benches, took 2252 s and 181 CPU-minutes (offset 60, levels 53, power 32,
    convert 24): every bench ran about 9 % slower on the machine. The power bench's window is
    therefore one conversion (sampling and ten trials, one period at 2 MS/s) in place of two,
-   which shortens the kit-cell controller run from 27 to 15 clocks.
+   which shortens the kit-cell controller run from 27 to 15 clocks. In the CI run of commit
+   1b6c4ce make check took 1740 s and its simulations 157 CPU-minutes (power 20 in place of 31),
+   and the total power read 158.1 uW against 157.6 uW over two conversions.
 
 The preamp's lag read from single steps scattered over nanoseconds
    scripts/decision_timing.py read the preamp's time constant as the half-way delay of each

@@ -92,9 +92,9 @@ release the next six, the last two of which release 0.3 carries.
        releases reset 1.0 us after the ramp, and the comparator characterisation runs only with
        the crossings. The offset bench holds the array's units alone in place of the static cdac,
        and dac_settle gave way to the model's shorter settling run. The converter benches release
-       reset 1 us after a 0.5 us ramp, and the offset search starts 4 clocks after its ramp. In
-       the CI run of commit f3638dd make check took 36.7 minutes and its simulations
-       167 CPU-minutes
+       reset 1 us after a 0.5 us ramp, the offset search starts 4 clocks after its ramp, and the
+       power is measured over one conversion. In the CI run of commit 1b6c4ce make check took
+       29.0 minutes and its simulations 157 CPU-minutes
      - CI's own figures: make check's wall and CPU time and each bench's run time, printed by
        .ci/run and kept in the README
    * - ss_cold: the MSB trials left 0.98 LSB 16 ns after a select change, an error that becomes DNL
