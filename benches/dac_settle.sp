@@ -8,15 +8,8 @@
 .param edge=100p
 .options method=gear reltol=1e-4
 
-* Decision instant after a select edge of this bench, at each corner, from
-* scripts/decision_timing.py on the levels waveforms of that corner (signoff sim of levels
-* on 2026-12-25, extracted rdac, band-limited preamp). A select reaches the rdac 0.26 ns
-* after the rising clock edge, the strobe rises 0.11 to 0.25 ns after the falling edge, and
-* the preamp's time constant, fitted as one pole, is 1.16 to 1.78 ns, so the comparator
-* decides on the top plate as it was that long before the strobe.
-.param decide_tt = 19.31n
-.param decide_ss = 19.00n
-.param decide_ff = 19.47n
+* decision instant after a select edge at each corner
+.include decision.inc
 .csparam decide = {vdd < 1.14 ? decide_ss : vdd > 1.26 ? decide_ff : decide_tt}
 
 .include ../circuits/sampler.spice

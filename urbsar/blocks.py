@@ -427,7 +427,7 @@ def settle_errors(table, tclk, decide):
 
 
 def settle_figures(runner, header, netlist, step="250p"):
-    log = runner.run("settle", fill("settle.sp", header=header, netlist=netlist, step=step), ["settle.dat"])
+    log = runner.run("settle", fill("settle.sp", header=header, netlist=netlist, root=ROOT, step=step), ["settle.dat"])
     tclk, decide = needed(printed_values(log), "tclk", "decide")
     attenuation, errors, steps = settle_errors(read_sweep(runner.folder / "settle.dat"), tclk, decide)
     worst = max(MSB_TRIALS, key=lambda name: errors[name])

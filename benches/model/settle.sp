@@ -5,10 +5,8 @@
 .param tclk=41.667n
 .param edge=100p
 
-* decision instant after a select edge, the same as the dac_settle bench's (see its comment)
-.param decide_tt = 19.31n
-.param decide_ss = 19.00n
-.param decide_ff = 19.47n
+* decision instant after a select edge at each corner
+.include @ROOT@/benches/decision.inc
 .param decide = {vdd < 1.14 ? decide_ss : vdd > 1.26 ? decide_ff : decide_tt}
 .csparam decide = {decide}
 .csparam tclk = {tclk}

@@ -82,18 +82,20 @@ def test_arithmetic_refuses_names():
 
 def test_fill_refuses_unfilled_fields():
     with pytest.raises(BlockError, match="@HEADER@"):
-        blocks.fill("settle.sp", netlist="cells.spice", step="250p")
-    text = blocks.fill("settle.sp", header="h.spice", netlist="n.spice", step="250p")
+        blocks.fill("settle.sp", netlist="cells.spice", root="/r", step="250p")
+    text = blocks.fill("settle.sp", header="h.spice", netlist="n.spice", root="/r", step="250p")
     assert ".include h.spice" in text and "tran 250p" in text
 
 
 def test_settle_deck_decides_where_the_dac_settle_bench_does():
-    def instants(path):
-        return dict(re.findall(r"(?m)^\.param (decide_\w+) = (\S+)", path.read_text()))
-
-    ours = instants(blocks.DECKS / "settle.sp")
-    assert sorted(ours) == ["decide_ff", "decide_ss", "decide_tt"]
-    assert ours == instants(blocks.ROOT / "benches" / "dac_settle.sp")
+    shared = blocks.ROOT / "benches" / "decision.inc"
+    instants = dict(re.findall(r"(?m)^\.param (decide_\w+) = (\S+)", shared.read_text()))
+    assert sorted(instants) == ["decide_ff", "decide_ss", "decide_tt"]
+    settle = blocks.fill("settle.sp", header="h", netlist="n", root=blocks.ROOT, step="250p")
+    assert f".include {shared}" in settle.splitlines()
+    assert ".include decision.inc" in (blocks.ROOT / "benches" / "dac_settle.sp").read_text().splitlines()
+    for deck in (settle, (blocks.ROOT / "benches" / "dac_settle.sp").read_text()):
+        assert not re.search(r"(?m)^\.param decide_(tt|ss|ff) =", deck)
 
 
 def test_printed_values():
