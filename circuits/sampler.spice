@@ -58,17 +58,25 @@ xconvbuf2 convb conv vdd vss sampler_inv wn=0.5u wp=1u
 * top-plate switch to vcm
 * The 0.4 um channel has a lower threshold than 0.2 um, so the tracking current moves its
 * resistance less: 3.07 and 2.77 kOhm at +-10 mV against 3.73 and 3.15 kOhm for 4u/0.2u at
-* ss_cold, for 1.0 nA of leakage at ff_hot against 0.68 nA
+* ss_cold, for 1.0 nA of leakage at ff_hot against 0.68 nA. 3 um gives a lower resistance than
+* the 4/0.2 um switch it replaced, with less charge on the top plate (-1.78 against -1.91 mV).
 xtopn top topn vcm vss sg13_lv_nmos w=3u l=0.4u ng=2
 xtopp top topp vcm vdd sg13_lv_pmos w=1u l=0.2u
 
 * well of the bottom PMOS switches: on vin while tracking, so that the PMOS has no body
 * effect at mid-rail, on vdd while holding, so that no bottom plate forward-biases it
-* pulls the well to vin, from inside the same well
+* pulls the well to vin, from inside the same well, driven by botp like the switches; below
+* about 0.5 V of vin it stops at its threshold, which leaves the switches' junctions reverse
+* biased while the NMOS side conducts; minimum length, and 2 um for an estimated few kOhm
+* into cwell's 50 fF, a fraction of a nanosecond
 xwelltrack well botp vin well sg13_lv_pmos w=2u l=0.13u
-* pulls the well to vdd, in a vdd well so that its drain never forward-biases
+* pulls the well to vdd, in a vdd well so that its drain never forward-biases, driven by botn;
+* botn follows botp through xbotdrv, so at the end of tracking xwelltrack opens first, and at
+* its start both conduct for that inverter's delay, a short draw from vdd into vin at the start
+* of an 83 ns track
 xwellhold well botn vdd vdd sg13_lv_pmos w=2u l=0.13u
-* the well's junction to the substrate, estimated for about 100 um2 and 80 um of edge
+* the well's junction to the substrate, estimated at 0.1 fF/um2 over about 100 um2 and
+* 0.5 fF/um over 80 um of edge
 cwell well vss 50f
 
 * bottom segments, unit 1.5u/1.5u, weighted like the caps

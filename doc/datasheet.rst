@@ -274,9 +274,9 @@ f3638dd. Both figures are printed by the power bench:
 Open items
 ----------
 
-Every binding row is met at every corner in that run, and signoff/pending, which CI prints, holds
-no item. The stretch rows (SNDR of 59 dB, offset within 1 mV) are printed beside the binding
-ones; the SNDR stretch is missed (57.70 dB at ss_cold), the offset stretch met. The blocks'
+Every binding row is met at every corner in that run. The stretch rows (SNDR of 59 dB, offset
+within 1 mV) are printed beside the binding ones; the offset stretch is met, and the SNDR
+stretch is missed (57.70 dB at ss_cold), which signoff/pending, the list that CI prints, keeps. The blocks'
 shortest benches also ran at four crossings of the ranges (``make crossings``, outside CI), and
 every one held there (design notes).
 

@@ -123,7 +123,8 @@ The default reltol gave 1 mV errors at the latch nodes
 The comparator noise is about twice its budget
    The preamp's .noise estimate is 193 to 235 uV rms input-referred over the corners, and the latch
    adds an estimated 80 uV, against 120 uV in the plan's SNDR budget. This is an estimate from
-   .noise, not a transient figure. It leaves the model's SNDR close to its 57 dB limit.
+   .noise, not a transient figure. It leaves the model's SNDR close to its 57 dB limit. The
+   band-limited preamp (see the SNDR entries under Model) brings it to 152 to 198 uV.
 
 Crossings of the ranges
 -----------------------

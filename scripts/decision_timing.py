@@ -53,9 +53,9 @@ def preamp_lag(table, vdd, smallest=0.3e-3, largest=20e-3, step=5e-12, lags=np.a
     """Return the preamp's time constant, fitted as one pole from the top plate to its output.
 
     In every clock after calibration whose top plate moves by a small step from the rising edge
-    to the falling one (so that the preamp stays linear), the top plate from 10 ns before the rising edge is passed through one pole,
-    and the preamp's output from 0.5 ns after that edge to 0.1 ns before the falling one is
-    fitted to it with a gain and an offset of its own. The lag with the least summed residual,
+    to the falling one (so that the preamp stays linear), the top plate from 10 ns before the
+    rising edge is passed through one pole, and the preamp's output from 0.5 ns after that edge
+    to 0.1 ns before the falling one is fitted to it with a gain and an offset of its own. The lag with the least summed residual,
     each window's scaled by its output swing, is returned. A half-way delay is not used: the top
     plate settles along its own time constant, and the latch's kickback moves the output at
     every strobe, so single delays scatter over several nanoseconds.
