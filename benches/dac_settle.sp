@@ -15,6 +15,7 @@
 .include ../circuits/sampler.spice
 .include ../circuits/cdac.spice
 .include ../circuits/rdac.spice
+.include ../circuits/urbsar.spice
 
 * supply and references through their source impedances
 vsupply vddsrc 0 {vdd}
@@ -70,6 +71,9 @@ xsampler vin vcm top bp0 bp1 bp2 bp3 bp4 bp5 sample cal conv vdd 0 sampler
 
 * comparator input gate, about 20 fF
 xcmp top 0 cap_cmim w=3.65u l=3.65u
+
+* wires between the blocks, as in the core
+xwires top bp3 bp4 vrefn vrefp 0 urbsar_wires
 
 .control
 set num_threads=1

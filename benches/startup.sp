@@ -5,6 +5,7 @@
 .include ../circuits/bias.spice
 .include ../circuits/preamp.spice
 .include ../circuits/latch.spice
+.include ../circuits/comparator.spice
 
 .param vdd=1.2
 
@@ -34,6 +35,7 @@ xbiasa iba vdda 0 bias
 vmeasa iba ibpa 0
 xprea inpa inna outpa outna ibpa vdda 0 preamp
 xlatcha outpa outna clka ena tr tr tr tr tr tr tr qa vdda 0 latch
+xwiresa iba outpa outna 0 comparator_wires
 cwqa qa 0 5f
 
 * Comparator on the slow ramp
@@ -41,6 +43,7 @@ xbiasb ibb vddb 0 bias
 vmeasb ibb ibpb 0
 xpreb inpb innb outpb outnb ibpb vddb 0 preamp
 xlatchb outpb outnb clkb enb tr tr tr tr tr tr tr qb vddb 0 latch
+xwiresb ibb outpb outnb 0 comparator_wires
 cwqb qb 0 5f
 
 .control

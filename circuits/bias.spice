@@ -25,8 +25,6 @@ xr1 vr vss vss rppd w=0.5u l=54u
 * Output to the preamp mirror
 * same as xmp1, 2.3 uA out
 xmpo ibias vp vdd vdd sg13_lv_pmos w=4u l=1u ng=2
-* about 50 um of wire to the preamp
-cwibias ibias vss 5f
 
 * Start-up
 * The pull-up is two 10 um channels in series, so it draws only about 0.1 uA once the

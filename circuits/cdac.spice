@@ -90,13 +90,4 @@ xc4o top bp4 cap_cmim w=4u l=4u
 xc4p top bp4 cap_cmim w=4u l=4u
 xc5 top bp5 cap_cmim w=4u l=4u
 
-* top plate routing and fringe, about 50 fF
-cwtop top vss 50f
-
-* bottom-plate and reference routing across the array
-cwbp3 bp3 vss 4f $ 8 units, 50 um
-cwbp4 bp4 vss 8f $ 16 units, 100 um
-cwvrefn vrefn vss 15f $ 150 um across the array
-cwvrefp vrefp vss 15f $ 150 um across the array
-
 .ends cdac

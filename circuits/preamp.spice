@@ -25,10 +25,4 @@ xrn vdd outn vss rppd w=0.5u l=78u
 * Band limit, about 10 fF across the outputs: the differential pole falls from about 200 to
 * 105 MHz at ss_cold, and the noise that the latch samples with it (design notes)
 xcband outp outn cap_cmim w=2.4u l=2.4u
-
-* Wires to the latch
-* about 20 um each
-cwoutp outp vss 3f
-* about 20 um
-cwoutn outn vss 3f
 .ends preamp

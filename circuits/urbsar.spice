@@ -1,6 +1,19 @@
 * urbsar analog core
 * Leaves (sampler, cdac, rdac, bias, preamp, latch) and the comparator parent are
-* netlisted beside this file, so it only connects them.
+* netlisted beside this file, so it only connects them and carries the estimated loads of
+* the wires between them. Block testbenches that stand in for the core use urbsar_wires too.
+
+* Wires between the blocks
+.subckt urbsar_wires top bp3 bp4 vrefn vrefp vss
+* top plate routing and fringe, about 50 fF
+cwtop top vss 50f
+* bottom-plate and reference routing across the array
+cwbp3 bp3 vss 4f $ 8 units, 50 um
+cwbp4 bp4 vss 8f $ 16 units, 100 um
+cwvrefn vrefn vss 15f $ 150 um across the array
+cwvrefp vrefp vss 15f $ 150 um across the array
+.ends urbsar_wires
+
 .subckt urbsar vdd vss vin vcm vrefh vrefl clk sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31
 + b0 b1 b2 b3 b4 trim0 trim1 trim2 trim3 trim4 trim5 trim6 sample cal cmp_en q
 
@@ -12,6 +25,9 @@ xcdac top bp0 bp1 bp2 bp3 bp4 bp5 vrefn vrefp b0 b1 b2 b3 b4 conv vdd vss cdac
 
 * resistor string and one-hot tap mux
 xrdac vrefh vrefl sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31 vrefn vrefp vdd vss rdac
+
+* wires between the blocks
+xwires top bp3 bp4 vrefn vrefp vss urbsar_wires
 
 * comparator against vcm
 xcomparator top vcm clk cmp_en trim0 trim1 trim2 trim3 trim4 trim5 trim6 q vdd vss comparator

@@ -1,6 +1,7 @@
 * urbsar model: reference string and vrefn load in the LSB trials
 .include @HEADER@
 .include @NETLIST@
+.include @ROOT@/circuits/urbsar.spice
 
 * supply and references through their source impedances
 vsupply vddsrc 0 {vdd}
@@ -41,6 +42,9 @@ xsampler vin vcm top bp0 bp1 bp2 bp3 bp4 bp5 sample cal conv vdd 0 sampler
 
 * comparator input gate, about 20 fF
 xcmp top 0 cap_cmim w=3.65u l=3.65u
+
+* wires between the blocks, as in the core
+xwires top bp3 bp4 vrefn vrefp 0 urbsar_wires
 
 * ac probe current into vrefn
 iprobe 0 vrefn dc 0 ac 1

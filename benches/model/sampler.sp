@@ -1,6 +1,7 @@
 * urbsar model: sampler on-resistance and tracking delay
 .include @HEADER@
 .include @NETLIST@
+.include @ROOT@/circuits/urbsar.spice
 
 * supply and references through their source impedances
 vsupply vddsrc 0 {vdd}
@@ -34,6 +35,9 @@ xsampler vin vcm top bp0 bp1 bp2 bp3 bp4 bp5 sample cal conv vdd 0 sampler
 
 * comparator input gate, about 20 fF
 xcmp top 0 cap_cmim w=3.65u l=3.65u
+
+* wires between the blocks, as in the core
+xwires top bp3 bp4 vrefn vrefp 0 urbsar_wires
 
 * 1 uA out of each segment for its on-resistance
 ibp0 bp0 0 1u

@@ -1,6 +1,7 @@
 * urbsar model: binding DAC settling steps
 .include @HEADER@
 .include @NETLIST@
+.include @ROOT@/circuits/urbsar.spice
 
 .param tclk=41.667n
 .param edge=100p
@@ -61,6 +62,9 @@ xsampler vin vcm top bp0 bp1 bp2 bp3 bp4 bp5 sample cal conv vdd 0 sampler
 
 * comparator input gate, about 20 fF
 xcmp top 0 cap_cmim w=3.65u l=3.65u
+
+* wires between the blocks, as in the core
+xwires top bp3 bp4 vrefn vrefp 0 urbsar_wires
 
 * time points at every decision instant and clock end
 vmarks marks 0 pwl(0 0
