@@ -348,7 +348,7 @@ def sampler_figures(runner, header, netlist, temp):
     units = array_units(Path(netlist).read_text(errors="replace"))
     first = next(iter(units.values()))[0]
     model = kit_cap_model(Path(header).read_text(errors="replace"))
-    runner.run("sampler", fill("sampler.sp", header=header, netlist=netlist,
+    runner.run("sampler", fill("sampler.sp", header=header, netlist=netlist, root=ROOT,
                                unit_w=f"{first[0]:.6g}", unit_l=f"{first[1]:.6g}"), ["sampler_dc.dat", "sampler_ramp.dat"])
     vin, segments, parallel = segment_resistance(read_sweep(runner.folder / "sampler_dc.dat"))
     if len(segments) != len(units):
@@ -733,7 +733,7 @@ def vrefn_loads(log, codes=(16,)):
 
 
 def reference_figures(runner, header, netlist, comparator, attenuation):
-    log = runner.run("reference", fill("reference.sp", header=header, netlist=netlist), ["reference_noise.dat"])
+    log = runner.run("reference", fill("reference.sp", header=header, netlist=netlist, root=ROOT), ["reference_noise.dat"])
     total, units, fractions = string_resistance(printed_values(log))
     loads = vrefn_loads(log)
 
@@ -765,7 +765,7 @@ def array_figures(runner, header, netlist):
     The last run moves both buses, so its response is the whole array's (with the dummy unit)
     over the top plate's total capacitance; each share is a bit's response over it.
     """
-    log = runner.run("array", fill("array.sp", header=header, netlist=netlist))
+    log = runner.run("array", fill("array.sp", header=header, netlist=netlist, root=ROOT))
     rows = tagged_rows(log, "bit_weight", 2)
     weights = {int(bit): value for bit, value in rows}
     if sorted(weights) != list(range(6)):
