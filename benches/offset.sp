@@ -7,6 +7,7 @@
 * this deck, and runs a record that stops with 'Timestep too small' once more with a
 * charge tolerance of 1e-16 (see the design notes).
 .include ../circuits/comparator.spice
+.include ../circuits/urbsar.spice
 
 .param vdd = 1.08
 .param period = {1 / 24e6}
@@ -77,7 +78,11 @@ xc28 top vrefn cap_cmim w=4u l=4u
 xc29 top vrefn cap_cmim w=4u l=4u
 xc30 top vrefn cap_cmim w=4u l=4u
 xc31 top vrefn cap_cmim w=4u l=4u
-cwtop top vss 50f $ the cdac's top-plate routing and fringe
+* top-plate parasitics of the cdac's netlist (urbsar/offsetbench.py fills them in), and the
+* wires between the blocks, with every bottom plate on vrefn
+ctoplates top vrefn @TOP_TO_PLATES@
+ctopground top vss @TOP_TO_GROUND@
+xwires top vrefn vrefn vrefn vrefn vss urbsar_wires
 xcomparator top vcm clk cmp_en trim0 trim1 trim2 trim3 trim4 trim5 trim6 q vdd vss comparator
 cq q 0 5f
 
