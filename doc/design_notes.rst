@@ -4,6 +4,44 @@ Design notes
 Each entry records a design failure met while building the converter, its cause and the fix.
 Figures come from the block testbenches named in each entry, run by hand at the corner given.
 
+Budgets of the drawn array and comparator
+-----------------------------------------
+
+Once the array and the comparator are drawn, their extraction adds loads that the schematics only
+estimate. Each drawn cell must stay within the budgets below, whose schematic figures come from
+the model bench at each corner (``signoff sim signoff/urbsar.toml model`` on commit 22e0e3a,
+2026-12-25, every block but the rdac from its netlist, the wires between the blocks estimated in
+urbsar.spice) and from the CI run of commit 1b6c4ce.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 25 45
+
+   * - Figure
+     - Budget
+     - Schematic
+   * - Top-plate load: the array's own wiring, the comparator's input and the wire between them
+     - at most 10 % of the 0.8 pF array, 80 fF
+     - 73, 75 and 71 fF at tt, ss_cold and ff_hot (50 fF of estimated wire, about 21 fF of preamp
+       input and the top switch), from the array's attenuation of 0.915, 0.920 and 0.909
+   * - Each bit's share of the array, gain removed
+     - within 0.05 LSB of binary
+     - within 0.0003 LSB at every corner
+   * - Capacitance to ground that the drawn array adds on the bottom plates, on vrefn in every
+       MSB trial
+     - at most 25 fF in all
+     - none in the cap_cmim model; 12 fF of estimated bottom-plate wire on bp3 and bp4, and vrefn
+       loaded with 582, 484 and 620 fF in all at tap 16
+   * - msb_settling, the worst MSB trial at the decision instant
+     - at most 0.25 LSB at every corner
+     - 0.098, 0.200 and 0.045 LSB
+   * - Trim range of the comparator
+     - at least -12 to +12 mV at every corner
+     - -18.3 to +17.9, -13.4 to +13.1 and -22.9 to +22.5 mV
+   * - Trim step of the comparator
+     - at most 0.6 mV at every corner
+     - 0.27, 0.21 and 0.34 mV
+
 Sampler and DAC
 ---------------
 
