@@ -43,12 +43,12 @@ TAP_EVERY = 12.0      # substrate and well ties, well inside LU.a and LU.b (20 u
 TRACK_PITCH = 0.5
 TRACK_WIDTH = 0.24
 TRACK_END = 0.3
-STRAP_WIDTH = 1.0     # vrefn and vrefp straps
-STRAP_SPACE = 0.4
+STRAP_WIDTH = 0.6     # vrefn and vrefp straps
+STRAP_SPACE = 0.8
 CLEAR = 0.9
 ROW_GAP = 2.0
 SLOT_PITCH = 0.6
-ARRAY_CLEAR = 2.0     # bottom ring to the first switch row
+ARRAY_CLEAR = 1.0     # bottom ring to the first switch row
 WIDE = ("vrefn", "vrefp")
 
 
