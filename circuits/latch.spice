@@ -41,8 +41,6 @@ xnand clkb en evalb vdd vss latch_nand
 xnev eval evalb vss vss sg13_lv_nmos w=0.6u l=0.13u
 * drives the tail and four resets
 xpev eval evalb vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-* about 15 um of strobe wire
-cweval eval vss 2f
 
 * StrongARM core
 * tail

@@ -17,10 +17,17 @@ xma outn inp tail vss sg13_lv_nmos w=20u l=0.5u ng=4
 xmb outp inn tail vss sg13_lv_nmos w=20u l=0.5u ng=4
 
 * Loads
-* gm*R about 7, tracks the bias resistor
-xrp vdd outp vss rppd w=0.5u l=78u
+* gm*R about 7, tracks the bias resistor. Each load is four 19.5 um units in series, so that
+* the two interdigitate in the layout.
+xrp1 vdd rp1 vss rppd w=0.5u l=19.5u
+xrp2 rp1 rp2 vss rppd w=0.5u l=19.5u
+xrp3 rp2 rp3 vss rppd w=0.5u l=19.5u
+xrp4 rp3 outp vss rppd w=0.5u l=19.5u
 * same as xrp
-xrn vdd outn vss rppd w=0.5u l=78u
+xrn1 vdd rn1 vss rppd w=0.5u l=19.5u
+xrn2 rn1 rn2 vss rppd w=0.5u l=19.5u
+xrn3 rn2 rn3 vss rppd w=0.5u l=19.5u
+xrn4 rn3 outn vss rppd w=0.5u l=19.5u
 
 * Band limit, about 10 fF across the outputs: the differential pole falls from about 200 to
 * 105 MHz at ss_cold, and the noise that the latch samples with it (design notes)
