@@ -29,6 +29,7 @@ RING_SPACE = 3.0      # active plates to the dummy ring
 SPINE = (-0.9, 0.9)   # top-plate spine about the centre line, overlapping both central electrodes
 STRAP = (1.78, 3.42)  # row strap of the top plate, plate-relative y
 SPINE_CLEAR = 1.0     # spine to the plates of the ring's two central dummies
+RING = "vss"          # both plates of every dummy
 
 # Bottom-plate lines under the plates, and the buses under the bottom row
 LINE_OFFSETS = [0.4, 1.0, 1.6]            # from a column's outer edge
@@ -228,7 +229,7 @@ def draw_array(drawing, units):
             continue
         bridge(drawing, first, second)
 
-    # ring's vss tap: TopVia1 and Via4 in the bridge beside the bottom-left corner
+    # ring's tap: TopVia1 and Via4 in the bridge beside the bottom-left corner
     tap_x, tap_y = snap((low + PLATE) / 2), snap(low + PLATE / 2)
     drawing.box("topvia1", tap_x - 0.21, tap_y - 0.21, tap_x + 0.21, tap_y + 0.21)
     drawing.box("m5", tap_x - 0.4, tap_y - 0.6, tap_x + 0.4, tap_y + 0.6)
@@ -505,8 +506,8 @@ def main():
         free = [x for x in free if abs(x - best) >= SLOT_PITCH]
         slots[net] = best
         taken.append((best, (-1, max(reach[net])), 2.5 * SLOT_PITCH))
-    slots["vss"] = array["tap"][0]
-    taken.append((slots["vss"], (-1, max(reach["vss"])), 2.5 * SLOT_PITCH))
+    slots[RING] = array["tap"][0]
+    taken.append((slots[RING], (-1, max(reach[RING])), 2.5 * SLOT_PITCH))
     left_all = min(min(r.elements[0].x for r in rows), array["bottom"])
     right_all = max(max(r.end() for r in rows), array["width"] - array["bottom"])
     for net in sorted((n for n in reach if len(reach[n]) > 1 and n not in slots),
@@ -602,7 +603,7 @@ def main():
             drawing.via("via3", x, BUS_Y[net])
             xs = array["line_x"][net] + [x]
             drawing.box("m3", min(xs) - 0.145, BUS_Y[net] - TRACK_WIDTH / 2, max(xs) + 0.145, BUS_Y[net] + TRACK_WIDTH / 2)
-        elif net == "vss":
+        elif net == RING:
             ys.append(array["tap"][1])
         drawing.box("m4", x - 0.12, min(ys) - 0.145, x + 0.12, max(ys) + 0.145)
 

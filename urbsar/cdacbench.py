@@ -27,6 +27,9 @@ TAP_OHM = 3e3
 CHARGE_STEP = 10e-3
 CHARGE_AT = 200e-9
 CHARGE_FOR = 60e-9
+# one 4 um unit of the kit's cap_cmim (1.5 fF/um2 and 40 aF/um), which only scales the small
+# difference of bp0's and bp5's wiring
+UNIT_F = 24.64e-15
 
 # Instants of the weight deck: bit j on vrefp from (j + 2) TBIT to (j + 2.5) TBIT; bp5, which
 # follows vrefn alone, moves when vrefn steps onto vrefp at 8 TBIT with the other bits on vrefp;
@@ -226,10 +229,10 @@ def vrefn_capacitance(table):
     return -charge / moved
 
 
-def top_parasitic(netlist_text):
-    """Return the capacitance of the cdac's top plate to every net but the bottom plates, in F."""
+def top_couplings(netlist_text):
+    """Return {net: capacitance in F} of the wiring between the cdac's top plate and each other net."""
     ports, body = subckt(netlist_text, "cdac")
-    top, total = ports[0], 0.0
+    top, found = ports[0], {}
     for line in body:
         words = line.split()
         if not words[0].lower().startswith("c"):
@@ -239,29 +242,49 @@ def top_parasitic(netlist_text):
         if top not in words[1:3] or words[1] == words[2]:
             continue
         other = words[2] if words[1] == top else words[1]
-        if not re.fullmatch(r"bp\d+", other):
-            total += spice_number(words[3])
-    return total
+        found[other] = found.get(other, 0.0) + spice_number(words[3])
+    return found
+
+
+def top_parasitic(couplings):
+    """Return the capacitance of the top plate to every net but the bottom plates, in F."""
+    return sum(value for net, value in couplings.items() if not re.fullmatch(r"bp\d+", net))
+
+
+def plate_weights(measured, couplings):
+    """Return the six plates' weights with bp5's taken from bp0's, and bp5's measured excess over it.
+
+    bp5 moves only with vrefn, so its own step also holds every coupling of the top plate to
+    what follows vrefn. Its weight is taken as bp0's, a unit of the same size, scaled by the two
+    units' wiring to the top plate, which keeps such coupling out of the attenuation.
+    """
+    measured = np.asarray(measured, dtype=float)
+    if measured.shape != (BITS,):
+        raise CdacError(f"{measured.size} weights where {BITS} plates were expected")
+    weights = measured.copy()
+    weights[5] = measured[0] * (UNIT_F + couplings.get("bp5", 0.0)) / (UNIT_F + couplings.get("bp0", 0.0))
+    return weights, measured[5] - weights[5]
 
 
 # Runs
 
 def weights_run(runner, header, netlist):
+    couplings = top_couplings(Path(netlist).read_text(errors="replace"))
     runner.run("weights", weight_deck(header, netlist), outputs=["weights.dat"])
     table = read_table(runner.folder / "weights.dat")
-    weights = bit_weights(table)
+    weights, excess = plate_weights(bit_weights(table), couplings)
     errors = weight_errors(weights)
     steps = tap_errors(table, weights.sum())
     for bit, (weight, error) in enumerate(zip(weights, errors)):
         print(f"bp{bit}: weight {weight:.6f}, {error:+.4f} LSB against binary")
-    print(f"max_error_lsb = {abs(worst(errors)):.5f}")
-    for bit, error in enumerate(errors):
+    print(f"max_error_lsb = {abs(worst(errors[:5])):.5f}")
+    for bit, error in enumerate(errors[:5]):
         print(f"bit{bit}_error_lsb = {error:.5f}")
     print(f"attenuation = {weights.sum():.6f}")
+    print(f"bp5_excess_lsb = {UNITS * excess / weights.sum():.5f}")
     for name, error in steps.items():
         print(f"{name}_step_error_lsb = {error:.5f}")
-    top = top_parasitic(Path(netlist).read_text(errors="replace"))
-    print(f"top_parasitic_ff = {top * 1e15:.3f}")
+    print(f"top_parasitic_ff = {top_parasitic(couplings) * 1e15:.3f}")
 
 
 def vrefn_run(runner, header, netlist):

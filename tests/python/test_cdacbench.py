@@ -138,16 +138,38 @@ C4 top top 3f
 
 
 def test_top_parasitic_leaves_out_the_bottom_plates():
-    assert cdacbench.top_parasitic(NETLIST) == pytest.approx(3e-15)
+    couplings = cdacbench.top_couplings(NETLIST)
+    assert couplings == pytest.approx({"bp4": 8.5e-15, "vss": 2.5e-15, "vrefn": 0.5e-15})
+    assert cdacbench.top_parasitic(couplings) == pytest.approx(3e-15)
+
+
+def test_bp5_takes_bp0s_weight_and_shows_what_follows_vrefn():
+    measured = 0.95 * BINARY / 32
+    measured[5] *= 1.2
+    weights, excess = cdacbench.plate_weights(measured, {})
+    assert weights[5] == pytest.approx(measured[0])
+    assert excess == pytest.approx(0.2 * measured[0])
+    weights, _ = cdacbench.plate_weights(measured, {"bp5": 0.5e-15, "bp0": 0.25e-15})
+    assert weights[5] / measured[0] == pytest.approx((24.64 + 0.5) / (24.64 + 0.25))
+    with pytest.raises(cdacbench.CdacError):
+        cdacbench.plate_weights(measured[:5], {})
+
+
+def test_a_coupling_to_vrefn_shows_in_the_tap_step_once_bp5_is_taken_from_bp0():
+    weights = 0.95 * BINARY / 32
+    table = weight_table(weights, coupling=1e-15 / 0.8e-12)
+    clean, excess = cdacbench.plate_weights(cdacbench.bit_weights(table), {})
+    assert excess == pytest.approx(1.25e-3, rel=1e-6)
+    assert cdacbench.tap_errors(table, clean.sum())["tap31"] > 0.55
 
 
 def test_a_garbled_capacitor_or_a_missing_cell_fails():
     with pytest.raises(cdacbench.CdacError):
-        cdacbench.top_parasitic(NETLIST.replace("C1 vss top 2.5e-15", "C1 vss top"))
+        cdacbench.top_couplings(NETLIST.replace("C1 vss top 2.5e-15", "C1 vss top"))
     with pytest.raises(BlockError):
-        cdacbench.top_parasitic(NETLIST.replace("C2 top vrefn 0.5f", "C2 top vrefn half"))
+        cdacbench.top_couplings(NETLIST.replace("C2 top vrefn 0.5f", "C2 top vrefn half"))
     with pytest.raises(BlockError):
-        cdacbench.top_parasitic(NETLIST.replace("cdac", "other"))
+        cdacbench.top_couplings(NETLIST.replace("cdac", "other"))
 
 
 def test_decks_load_the_array_as_the_converter_does():
