@@ -82,7 +82,7 @@ xc31 top vrefn cap_cmim w=4u l=4u
 * wires between the blocks, with every bottom plate on vrefn
 ctoplates top vrefn @TOP_TO_PLATES@
 ctopground top vss @TOP_TO_GROUND@
-xwires top vrefn vrefn vrefn vrefn vss urbsar_wires
+xwires top vrefn vrefn vrefn vrefn vrefn vrefn vrefn vrefn vss urbsar_wires
 xcomparator top vcm clk cmp_en trim0 trim1 trim2 trim3 trim4 trim5 trim6 q vdd vss comparator
 cq q 0 5f
 

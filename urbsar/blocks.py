@@ -95,6 +95,9 @@ def array_units(netlist):
         if len(words) < 4 or words[3].lower() != "cap_cmim":
             continue
         plus, minus = words[1], words[2]
+        # a drawn array's dummy units have both plates on one net
+        if plus == minus:
+            continue
         match = re.fullmatch(r"bp(\d+)", minus)
         if plus != top or not match:
             raise BlockError(f"array capacitor '{line}' is not between the top plate and a bottom plate")

@@ -29,7 +29,7 @@ xcdac top bp0 bp1 bp2 bp3 bp4 bp5 vrefn vrefp b0 b1 b2 b3 b4 conv vdd 0 cdac
 xcmp top 0 cap_cmim w=3.65u l=3.65u
 
 * wires between the blocks, as in the core
-xwires top bp3 bp4 vrefn vrefp 0 urbsar_wires
+xwires top bp0 bp1 bp2 bp3 bp4 bp5 vrefn vrefp 0 urbsar_wires
 
 * bit j on vrefp from (j + 2) tbit to (j + 2.5) tbit
 vb0 b0 0 pwl(0 0 {2 * tbit} 0 {2 * tbit + 100p} {vdd} {2.5 * tbit} {vdd} {2.5 * tbit + 100p} 0)

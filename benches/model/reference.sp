@@ -44,7 +44,7 @@ xsampler vin vcm top bp0 bp1 bp2 bp3 bp4 bp5 sample cal conv vdd 0 sampler
 xcmp top 0 cap_cmim w=3.65u l=3.65u
 
 * wires between the blocks, as in the core
-xwires top bp3 bp4 vrefn vrefp 0 urbsar_wires
+xwires top bp0 bp1 bp2 bp3 bp4 bp5 vrefn vrefp 0 urbsar_wires
 
 * ac probe current into vrefn
 iprobe 0 vrefn dc 0 ac 1
