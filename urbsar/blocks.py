@@ -592,21 +592,31 @@ def integration_time(windows, clocks):
 
 
 def latch_bias(table, windows, clocks, instant):
-    """Return the latch input device's gate, source and drain voltages at the given time after the strobe."""
+    """Return the latch's input common mode, and its integrating and regenerating nodes, at the given time after the strobe."""
     time = column(table, "time")
 
     def mean(*names):
         return float(np.mean([np.interp(windows[clock][0] + instant, time, column(table, name))
                               for clock in clocks for name in names]))
 
-    return mean("xdut.outp", "xdut.outn"), mean("xdut.xlatch.tail"), mean("xdut.xlatch.da", "xdut.xlatch.db")
+    return mean("xdut.outp", "xdut.outn"), mean("xdut.xlatch.da", "xdut.xlatch.db"), \
+        mean("xdut.xlatch.xa", "xdut.xlatch.xb")
 
 
-def trim_figures(runner, header, netlist, vdd):
+def integrating_pair(values, integrating):
+    """Return the tail voltage and the pair's current of the latch noise run, which must integrate."""
+    tail, current = needed(values, "tail_v", "pair_a")
+    if not 0 <= tail < integrating or current <= 0:
+        raise BlockError(f"the latch's input pair does not integrate (tail {tail:.4g} V under da at "
+                         f"{integrating:.4g} V, {current:.4g} A)")
+    return tail, current
+
+
+def trim_figures(runner, header, netlist, vdd, codes=TRIM_CODES):
     """Return the trim figures, the strobe windows of the run and the bracketing clocks of the centre code."""
     reruns = []
     for shift in (0.0, 0.5):
-        plan = trim_plan(shift=shift)
+        plan = trim_plan(codes, shift=shift)
         codes = [code for code, _, _ in plan]
         fields = {f"trim{bit}": staircase([vdd * ((code >> bit) & 1) for code in codes]) for bit in range(7)}
         try:
@@ -671,7 +681,8 @@ def noise_table(runner, name, names):
     return frequency, [column(table, column_name) for column_name in names]
 
 
-def noise_figures(runner, header, netlist, trim_table, windows, clocks, attenuation):
+def comparator_noise(runner, header, netlist, trim_table, windows, clocks):
+    """Return the comparator's noise figures at its input, and the preamp's gain and the window for the reference."""
     # preamp with the latch precharged
     runner.run("preamp_noise", fill("preamp_noise.sp", header=header, netlist=netlist, root=ROOT), ["preamp_noise.dat"])
     frequency, (output, referred) = noise_table(runner, "preamp_noise", ["onoise_spectrum", "inoise_spectrum"])
@@ -681,32 +692,43 @@ def noise_figures(runner, header, netlist, trim_table, windows, clocks, attenuat
     preamp_full = integrated_rms(frequency, output) / gain[0]
     pole = corner_frequency(frequency, gain)
 
-    # latch input pair at its bias midway through the integration
-    gate, source, drain = latch_bias(trim_table, windows, clocks, window / 2)
-    runner.run("latch_noise", fill("latch_noise.sp", header=header, gate_v=f"{gate:.6f}", source_v=f"{source:.6f}",
-                                   drain_v=f"{drain:.6f}", device=latch_input_device(Path(netlist).read_text())),
-               ["latch_noise.dat"])
+    # The whole latch midway through its integration: the input pair, the tail, the
+    # cross-coupled pairs, the trim varactors and their drivers all add their noise, and its
+    # input-referred density at da - db is averaged over the integration window like the
+    # preamp's.
+    level, integrating, regenerating = latch_bias(trim_table, windows, clocks, window / 2)
+    log = runner.run("latch_noise", fill("latch_noise.sp", header=header, netlist=netlist, input_v=f"{level:.6f}",
+                                         integrating_v=f"{integrating:.6f}", regenerating_v=f"{regenerating:.6f}"),
+                     ["latch_noise.dat"])
+    tail, current = integrating_pair(printed_values(log), integrating)
     latch_frequency, (_, latch_density) = noise_table(runner, "latch_noise", ["onoise_spectrum", "inoise_spectrum"])
-    latch = math.sqrt(2) * integrated_rms(latch_frequency, latch_density, window_weight(latch_frequency, window)) / gain[0]
+    latch = integrated_rms(latch_frequency, latch_density, window_weight(latch_frequency, window)) / gain[0]
 
     total = math.hypot(preamp, latch)
     return {
         "comparator_uv_rms": total * 1e6,
-        "comparator_input_uv_rms": total / attenuation * 1e6,
         "preamp_uv_rms": preamp * 1e6,
         "preamp_unwindowed_uv_rms": preamp_full * 1e6,
         "latch_uv_rms": latch * 1e6,
         "preamp_gain": float(gain[0]),
         "preamp_pole_hz": pole,
         "integration_time_s": window,
-        "latch_bias_v": {"gate": gate, "source": source, "drain": drain},
+        "latch_bias_v": {"input": level, "integrating": integrating, "regenerating": regenerating, "tail": tail},
+        "latch_pair_a": current,
         "noise_note": ("estimate from .noise, not a transient figure: the preamp's output noise with the latch "
-                       "precharged, and the latch input pair's noise at its bias midway through the integration, "
-                       f"both averaged over the latch's integration time ({window * 1e12:.0f} ps, strobe to the peak "
-                       "of |da - db| in the trim run) and referred to the comparator input by the preamp's "
-                       "low-frequency gain, integrated from 1 kHz to 100 GHz; comparator_input_uv_rms is referred "
-                       "to the converter's input through the array's attenuation"),
+                       "precharged, and the whole latch's input-referred noise at da - db with the strobe on and its "
+                       "nodes held at their levels midway through the integration, both averaged over the latch's "
+                       f"integration time ({window * 1e12:.0f} ps, strobe to the peak of |da - db| in the trim run) "
+                       "and referred to the comparator input by the preamp's "
+                       "low-frequency gain, integrated from 1 kHz to 100 GHz"),
     }, (frequency, gain, window)
+
+
+def noise_figures(runner, header, netlist, trim_table, windows, clocks, attenuation):
+    figures, comparator = comparator_noise(runner, header, netlist, trim_table, windows, clocks)
+    figures["comparator_input_uv_rms"] = figures["comparator_uv_rms"] / attenuation
+    figures["noise_note"] += "; comparator_input_uv_rms is referred to the converter's input through the array's attenuation"
+    return figures, comparator
 
 
 # reference
