@@ -170,8 +170,9 @@ def via_pin(element, net, x, y, side="near"):
     element.pins.append((net, x, y, side))
 
 
-def mos(drawing, name, model, width, length, fingers, stripes, gates, joined=False, gate_pin=True):
-    """One PCell device; gates is one net (fingers joined on the far side) or one net per finger."""
+def mos(drawing, name, model, width, length, fingers, stripes, gates, joined=False, gate_pin=True, gate_side="near"):
+    """One PCell device; gates is one net (fingers joined on the far side) or one net per finger, whose
+    contacts go to the channel on gate_side."""
     cell = drawing.pcell("nmos" if model.endswith("nmos") else "pmos",
                          {"w": f"{width:.4g}u", "l": f"{length:.4g}u", "ng": str(fingers)})
     active = db.DBox()
@@ -213,7 +214,7 @@ def mos(drawing, name, model, width, length, fingers, stripes, gates, joined=Fal
             centre = (left + right) / 2
             element.shapes += [("poly", left, height, right, height + 0.39),
                                ("cont", centre - 0.08, contact_y - 0.08, centre + 0.08, contact_y + 0.08)]
-            via_pin(element, net, centre, contact_y)
+            via_pin(element, net, centre, contact_y, gate_side)
         element.left = -0.18
     element.right, element.top = active.right + 0.18, height + 0.39
     element.height = height
@@ -514,14 +515,15 @@ def preamp():
     finger = pair_a["w"] / 4
     stripes = [tail, tail, drain_a, tail, drain_b, tail, drain_b, tail, drain_a, tail, tail]
     gates = [tail] + [gate_a] * 2 + [gate_b] * 4 + [gate_a] * 2 + [tail]
-    pair = mos(drawing, "pair", pair_a["model"], 10 * finger, pair_a["l"], 10, stripes, gates)
+    # the gates leave on the far side, so that no gate wire crosses a drain
+    pair = mos(drawing, "pair", pair_a["model"], 10 * finger, pair_a["l"], 10, stripes, gates, gate_side="far")
     drawn += ["xma", "xmb"]
 
     # tail mirror beside the pair
     tail_device = transistor(drawing, devices["xmt"], fingers=devices["xmt"]["ng"])
     diode = transistor(drawing, devices["xmd"], fingers=1)
     drawn += ["xmt", "xmd"]
-    bottom = Row("pair", {"above": "pair"}, mirrored=True)
+    bottom = Row("pair", {"above": "pair", "below": "gates"}, mirrored=True)
     end = bottom.pack([tie("ptap"), pair, tie("ptap"), tail_device, tie("ptap"), diode, tie("ptap")], 0.0)
 
     # loads: four series units each, A B B A A B B A between shorted dummies
@@ -561,7 +563,7 @@ def preamp():
     check_all_drawn(devices, drawn)
 
     stack = [("channel", "top"), ("row", (loads, 0.0)), ("channel", "bottom"), ("channel", "pair"),
-             ("row", (bottom, 0.0))]
+             ("row", (bottom, 0.0)), ("channel", "gates")]
     route(drawing, [loads, bottom], stack, ports, keep_out=[(cap_x + cap.left, cap_x + cap.right)])
     write(drawing, f"{FOLDER}/preamp.gds")
 
