@@ -108,6 +108,39 @@ The first drawn rdac missed the MSB settling at ss_cold
    39 fF, and the worst error is 0.18 LSB at ss_cold, 0.085 LSB at tt and 0.040 LSB at ff_hot
    (dac_settle, signoff sim, 2026-12-24, extracted), so the string stays at 16 kOhm.
 
+The first drawn array failed DRC on Metal1 area
+   The first DRC run of the drawn array (signoff run of signoff/cdac.toml, 2026-12-25) found 114
+   Metal1 pads under the 0.09 um2 minimum area (M1.d): the 0.29 um square via pads on the 0.3 um
+   switch fingers. The pads are now 0.35 um tall. The latch's first drawing met the same rule
+   with 0.29 um pads, which are now 0.31 um.
+
+The drawn array loaded vrefn with 64 fF more than its schematic
+   cdac_vrefn steps vrefn and vrefp together by 10 mV with every plate on vrefn, as in an MSB
+   trial, and reads the charge that vrefn delivers on the extracted array and on
+   circuits/cdac.spice. The first drawing added 64.1, 66.5 and 61.7 fF at tt, ss_cold and ff_hot
+   (signoff run of signoff/cdac.toml, 2026-12-25) against a budget of 25 fF. At tt the array
+   itself (plates, Metal4 lines and Metal3 buses) carries 15.5 fF, of which 13.0 fF to the
+   substrate; Magic shields the plates' fringe, so a plate carries about 0.4 fF and not the
+   0.8 fF of the estimate. The switch area's bottom-plate nets carry 17.4 fF to vss and 10.5 fF
+   to the gate and logic nets, the vrefn strap 11.8 fF to the supplies and 7.5 fF to gate nets,
+   and the top plate's path about 6.8 fF. The logic rows under the switches were 141 um wide and
+   every source and drain finger had its own Metal2 stub to a channel track. A first reading of
+   this bench held vrefp still and found 116 fF, because bp4 alone couples 17 fF to vrefp; both
+   taps move in a trial, so the bench now steps both. Straps narrowed from 1.0 to 0.6 um gave
+   64.1 fF. With that array the model's settling run gave msb_settling of 0.294 LSB at ss_cold
+   against its 0.25 LSB row, and a DNL of 0.625 LSB against 0.6 (signoff sim of the model on a
+   trial configuration with the cdac drawn, 2026-12-25). A 15 kOhm string in place of 16 kOhm
+   (units of 2.9 x 5.04 um, the same 14.6 um2) brought msb_settling to 0.232 LSB and the DNL to
+   0.5 LSB there, for about 4 uW more at tt, and signoff/rdac.toml still passes with it (signoff
+   run on a copy of the tree, 2026-12-25). The string is now 15 kOhm.
+
+The tap-step rows could not see a coupling to vrefn
+   bp5 moves only with vrefn, so a weight of bp5 measured by stepping vrefn took in any coupling of
+   the top plate to vrefn and cancelled it in the tap steps. With the dummy ring tied to vrefn the
+   tap 31 step read 0.004 LSB while bp5 read 0.18 LSB too heavy. cdacbench now takes bp5's weight
+   from bp0's, scaled by the two units' extracted top-plate wiring, and the same fault reads 2.5 to
+   3.1 LSB at the three corners.
+
 Holding idle group nodes at a tap made settling worse
    Switches that tied an unselected group's node to its middle tap dumped up to 125 mV of charge
    into the string next to the selected tap when the group turned off, and the ss_cold error at tap
@@ -133,6 +166,21 @@ The sampler's on-resistance varies by 450 Ohm at ss_cold
 
 Comparator
 ----------
+
+The drawn preamp coupled its input to an output
+   In the first drawing the pair's gate wires crossed the drains, which put 3.5 fF from inp to
+   outn, about 25 fF at the input through the preamp's gain of 7. The gates now leave on the far
+   side of the pair, and the extraction gives 4.8 fF of wiring on inp, 0.40 fF of it to outn.
+
+The drawn latch loaded xa and xb unequally
+   With the output inverters in the logic rows, xa and xb carried 16.5 and 13.6 fF of wiring. The
+   inverters now sit at the ends of the core rows, and the two nodes carry 12.6 and 13.4 fF.
+
+The drawn latch failed DRC and LVS on its first runs
+   pSD.i, pSD.j and Cnt.f failed where the end ties of the back-to-back varactor rows sat under the
+   shared gate bar, so the ties are now aligned with the rows. eval was shorted to vdd because the
+   grid of vertical wires did not pass through the strobe axis at x = 0. It does now, and the
+   script stops on any clash of two nets' wires.
 
 A PMOS input pair had no headroom
    At ss_cold a PMOS pair at 0.5 V input needs 0.49 to 0.51 V of gate drive, which leaves the tail
