@@ -18,6 +18,7 @@ LAYERS = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwel
 
 # Unit grid, bottom row first. Each bit's units are point-symmetric about the
 # centre, and bp0 and bp5 take the two central places that no pair can fill.
+# A "." leaves its place empty.
 GRID = ["34344243",
         "42415434",
         "43401424",
@@ -51,6 +52,13 @@ ROW_GAP = 2.0
 SLOT_PITCH = 0.6
 ARRAY_CLEAR = 1.0     # bottom ring to the first switch row
 WIDE = ("vrefn", "vrefp")
+
+# Switch block: PMOS row over NMOS row, sources facing the straps between them
+STRAP_W = 0.36        # vrefn and vrefp straps on Metal3
+STRAP_STEP = 0.7      # source bar to strap to strap to source bar
+GROUP_GAP = 0.8       # between two bits' switch groups
+JOG_PITCH = 0.6       # Metal3 jogs from an exit to its group
+SLOT_CLEAR = 0.45     # bottom-plate slot to a gate line, both on Metal4
 
 
 def fail(message):
@@ -186,7 +194,7 @@ def draw_array(drawing, units):
     rows, columns = len(GRID), len(GRID[0])
     counts = defaultdict(int)
     for row in GRID:
-        for bit in row:
+        for bit in row.replace(".", ""):
             counts[f"bp{bit}"] += 1
     drawn = defaultdict(int)
     for unit in units:
@@ -208,7 +216,8 @@ def draw_array(drawing, units):
     # active units, plates at (c PITCH, r PITCH)
     for r, row in enumerate(GRID):
         for c, bit in enumerate(row):
-            unit_at(c * PITCH, r * PITCH)
+            if bit != ".":
+                unit_at(c * PITCH, r * PITCH)
 
     # dummy ring, its two central top units moved apart for the spine
     low, high = -RING_SPACE - PLATE, width + RING_SPACE
@@ -247,7 +256,7 @@ def draw_array(drawing, units):
     exits, taken = [], set()
     line_low = {}
     for c in range(columns):
-        bits = sorted({GRID[r][c] for r in range(rows)})
+        bits = sorted({GRID[r][c] for r in range(rows)} - {"."})
         if len(bits) > len(LINE_OFFSETS):
             fail(f"column {c} holds {len(bits)} bits, more than its {len(LINE_OFFSETS)} lines")
 
@@ -298,6 +307,7 @@ class Element:
     def __init__(self, kind):
         self.kind = kind
         self.shapes, self.pins, self.cell = [], [], None
+        self.cells = []
         self.left = self.right = self.top = self.height = self.x = 0.0
         self.bottom = -0.31
 
@@ -405,30 +415,229 @@ def fill_row(drawing, row, devices):
         row.place(tie_element("ptap", "vss"))
 
 
-# Order in every row: the bits from the MSB, then the dummy unit's switch and the conv buffer
+# Order of the switch groups from the left, the largest last so that its long bar reaches an exit
 ORDER = [4, 3, 2, 1, 0, 5]
+GROUPS = [5, 0, 1, 2, 3, 4]
 LOGIC = ["xinb", "xbuf", "xpgate", "xpdrv1", "xpdrv2", "xngate", "xndrv1", "xndrv2", "xinconv", "xdumdrv"]
+# bits of each pair of logic rows, under their own switch groups
+LOGIC_ROWS = [[5, 0, 1], [2, 3], [4]]
 
 
-def build_rows(drawing, devices):
-    def is_switch(device):
-        return any(re.fullmatch(r"bp\d", device[t]) for t in "ds")
+def is_switch(device):
+    return any(re.fullmatch(r"bp\d", device[t]) for t in "ds")
 
-    def logic_key(device):
-        stage = next(i for i, name in enumerate(LOGIC) if name in device["name"])
-        return ORDER.index(device["bit"]), stage, device["name"]
 
-    rows = {"switch_p": Row("switch_p", False), "switch_n": Row("switch_n", True),
-            "logic_p": Row("logic_p", False), "logic_n": Row("logic_n", True)}
-    for name, row in rows.items():
-        kind = "pmos" if name.endswith("_p") else "nmos"
-        members = [d for d in devices if d["model"].endswith(kind) and is_switch(d) == name.startswith("switch")]
-        if name.startswith("switch"):
-            members.sort(key=lambda d: (ORDER.index(d["bit"]), d["s"], d["name"]))
-        else:
-            members.sort(key=logic_key)
-        fill_row(drawing, row, members)
-    return [rows["switch_p"], rows["switch_n"], rows["logic_p"], rows["logic_n"]]
+def stripes_of(drawing, cell, device):
+    active = max(drawing.boxes(cell, "activ"), key=lambda b: b.area())
+    stripes = sorted({(b.left, b.right) for b in drawing.boxes(cell, "m1") if b.height() >= active.height() - 1e-6})
+    fingers = drawing.boxes(cell, "poly")
+    if len(stripes) != device["ng"] + 1 or abs(active.left) > 1e-6 or abs(active.bottom) > 1e-6:
+        fail(f"unexpected PCell geometry for {device['name']}")
+    return active, [(a + b) / 2 for a, b in stripes], max(f.right for f in fingers)
+
+
+def switch_block(drawing, devices, ring_x):
+    """Each bit's four switches in one group: PMOS over NMOS, bottom plate on one Metal2 bar per
+    row and one joiner, sources on Metal1 bars to the straps between the rows. Returns the block
+    as one element, the landing places of the bottom-plate slots and the straps."""
+    block = Element("block")
+    shapes = block.shapes
+
+    def add(layer, x1, y1, x2, y2):
+        shapes.append((layer, min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def via(layer, x, y):
+        add(layer, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+    by_bit = defaultdict(dict)
+    for device in devices:
+        kind = "p" if device["model"].endswith("pmos") else "n"
+        side = "n" if device["s"] == "vrefn" else "p"
+        by_bit[device["bit"]][kind + side] = device
+
+    # rows' heights from the PCells
+    cells, geometry = {}, {}
+    for bit, group in by_bit.items():
+        for key, device in group.items():
+            params = {"w": f"{device['w']:g}u", "l": f"{device['l']:g}u", "ng": str(device["ng"])}
+            cell = drawing.pcell("nmos" if key[0] == "n" else "pmos", params)
+            cells[device["name"]] = cell
+            geometry[device["name"]] = stripes_of(drawing, cell, device)
+    heights = {kind: {round(geometry[d["name"]][0].height(), 3) for g in by_bit.values()
+                      for k, d in g.items() if k[0] == kind} for kind in "np"}
+    if len(heights["n"]) != 1 or len(heights["p"]) != 1:
+        fail(f"switch fingers of unequal width: {heights}")
+    hn, hp = heights["n"].pop(), heights["p"].pop()
+
+    # vertical plan, block-local y
+    rail = (0.2, 0.56)
+    y_n = 1.45
+    bar_n = y_n + hn + 0.45
+    strap_p = bar_n + STRAP_STEP
+    strap_n = strap_p + STRAP_STEP
+    bar_p = strap_n + STRAP_STEP
+    y_p = bar_p + 0.45 + hp
+    tie_p = (y_p + 0.605, y_p + 0.965)
+    straps = {"vrefn": strap_n, "vrefp": strap_p}
+
+    def width_of(device):
+        active = geometry[device["name"]][0]
+        return 0.525 + active.right + 0.18
+
+    # place the groups from the left
+    x = ring_x + 1.2
+    placed = {}
+    for bit in GROUPS:
+        group = by_bit[bit]
+        row_n = [group[k] for k in ("nn", "np") if k in group]
+        row_p = [group[k] for k in ("pn", "pp") if k in group]
+        span_n = sum(width_of(d) for d in row_n) + GAP * (len(row_n) - 1)
+        span_p = sum(width_of(d) for d in row_p) + GAP * (len(row_p) - 1)
+        span = max(span_n, span_p)
+        for row, length in ((row_n, span_n), (row_p, span_p)):
+            cursor = x + (span - length) / 2
+            for device in row:
+                placed[device["name"]] = snap(cursor + 0.525)
+                cursor += width_of(device) + GAP
+        placed[bit] = (x, x + span)
+        x += span + GROUP_GAP
+    left, right = ring_x + 0.6, x - GROUP_GAP + 0.6
+
+    landing, gate_lines = {}, []
+    for bit in GROUPS:
+        group = by_bit[bit]
+        net = f"bp{bit}"
+        bars, risers = {}, {}
+        for key, device in sorted(group.items(), key=lambda item: item[0][0] != "n"):
+            active, centres, poly_right = geometry[device["name"]]
+            h = active.height()
+            x0 = placed[device["name"]]
+            top = key[0] == "n"
+
+            def gy(local):
+                return y_n + local if top else y_p - local
+
+            block.cells.append((cells[device["name"]], x0, y_n if top else y_p, not top))
+
+            # gate bar and contact on the far side from the straps
+            add("poly", x0 - 0.52, gy(-0.42), x0 + poly_right, gy(-0.12))
+            add("cont", x0 - 0.45, gy(-0.35), x0 - 0.29, gy(-0.19))
+            add("m1", x0 - 0.525, gy(-0.425), x0 - 0.215, gy(-0.115))
+            via("via1", x0 - 0.37, gy(-0.27))
+            if top:
+                block.pins.append((device["g"], x0 - 0.37, gy(-0.27)))
+            else:
+                gate_lines.append((device["g"], x0 - 0.37, gy(-0.27)))
+
+            # drains to the bottom-plate bar, sources to their own bar
+            drains = [x0 + c for i, c in enumerate(centres) if i % 2 == 1]
+            sources = [x0 + c for i, c in enumerate(centres) if i % 2 == 0]
+            for c in drains:
+                add("m1", c - 0.145, gy(h - 0.29), c + 0.145, gy(h + 0.06))
+                via("via1", c, gy(h - 0.145))
+            for c in sources:
+                add("m1", c - 0.145, gy(h - 0.29), c + 0.145, gy(h + 0.6))
+            add("m1", sources[0] - 0.145, gy(h + 0.3), sources[-1] + 0.145, gy(h + 0.6))
+            bars.setdefault(key[0], []).extend(drains)
+            bars[key[0] + "y"] = gy(h - 0.145)
+
+            # riser from the source bar to its strap, at the outer stripe of the NMOS, whose source
+            # bar the PMOS's reaches so that the two share one Via2
+            bar_y, strap_y = gy(h + 0.45), straps[device["s"]]
+            if top:
+                riser = sources[0] if key[1] == "n" else sources[-1]
+                risers[key[1]] = riser
+            else:
+                riser = risers[key[1]]
+                add("m1", min(riser, sources[0]) - 0.145, gy(h + 0.3), max(riser, sources[-1]) + 0.145, gy(h + 0.6))
+            via("via1", riser, bar_y)
+            add("m2", riser - 0.1, min(bar_y, strap_y) - 0.145, riser + 0.1, max(bar_y, strap_y) + 0.145)
+            if top:
+                via("via2", riser, strap_y)
+
+        # one bar per row, one joiner between the rows, the bars stretched to it where needed
+        low, high = max(min(bars["n"]), min(bars["p"])), min(max(bars["n"]), max(bars["p"]))
+        middle = snap((low + high) / 2)
+        joiner = min(bars["n"] + bars["p"], key=lambda x: abs(x - middle))
+        for kind in "np":
+            xs, y = bars[kind] + [joiner], bars[kind + "y"]
+            add("m2", min(xs) - 0.1, y - 0.145, max(xs) + 0.1, y + 0.145)
+        add("m2", joiner - 0.1, bars["ny"] - 0.145, joiner + 0.1, bars["py"] + 0.145)
+        landing[net] = {"xs": sorted(bars["p"]), "y": bars["py"], "joiner": joiner}
+
+    # gate lines of the PMOS rows down to the block's foot on Metal4, clear of the NMOS gates' stubs
+    foot = -0.1
+    used = [p[1] for p in block.pins]
+    lines = []
+    for net, gx, gy_ in gate_lines:
+        line = next(x for x in (gx + step * 0.5 for step in (0, 1, 2, -1, 3, -2, 4))
+                    if all(abs(x - other) >= 0.5 for other in used))
+        used.append(line)
+        lines.append((net, line))
+        add("m2", gx - 0.1, gy_ - 0.145, gx + 0.1, gy_ + 0.6)
+        via("via2", gx, gy_)
+        add("m3", min(gx, line) - 0.26, gy_ - 0.145, max(gx, line) + 0.26, gy_ + 0.145)
+        via("via3", line, gy_)
+        add("m4", line - 0.1, foot - 0.145, line + 0.1, gy_ + 0.145)
+        via("via3", line, foot)
+        add("m3", line - 0.26, foot - 0.145, line + 0.26, foot + 0.145)
+        via("via2", line, foot)
+        block.pins.append((net, line, foot))
+
+    # slot landings go on the PMOS bar once the exits are chosen
+    block.lines = [line for _, line in lines]
+
+    # straps between the rows
+    ends = {}
+    for net, y in straps.items():
+        add("m3", left, y - STRAP_W / 2, right, y + STRAP_W / 2)
+        ends[net] = (left, right, y)
+
+    # substrate tie along the foot, well tie along the top
+    add("activ", left, rail[0], right, rail[1])
+    add("psd", left - 0.18, rail[0] - 0.18, right + 0.18, rail[1] + 0.18)
+    add("m1", left, rail[0] + 0.025, right, rail[1] - 0.025)
+    add("activ", left, tie_p[0], right, tie_p[1])
+    add("m1", left, tie_p[0] + 0.025, right, tie_p[1] - 0.025)
+    contact = left + 0.2
+    while contact + 0.2 < right:
+        for y0, y1 in (rail, tie_p):
+            middle = (y0 + y1) / 2
+            add("cont", contact - 0.08, middle - 0.08, contact + 0.08, middle + 0.08)
+        contact += 0.5
+    add("nwell", left - 0.31, y_p - hp - 0.31, right + 0.31, tie_p[1] + 0.31)
+
+    # supply pins: vss from the rail between the groups, vdd down the left edge
+    taken = [p[1] for p in block.pins]
+    for bit in GROUPS:
+        x = snap(placed[bit][1] + GROUP_GAP / 2)
+        if x < right - 0.3 and all(abs(x - t) >= 0.45 for t in taken):
+            via("via1", x, sum(rail) / 2)
+            block.pins.append(("vss", x, sum(rail) / 2))
+            taken.append(x)
+    via("via1", left + 0.3, sum(tie_p) / 2)
+    block.pins.append(("vdd", left + 0.3, sum(tie_p) / 2))
+
+    block.left, block.right = left - 0.5, right + 0.5
+    block.bottom, block.top = rail[0] - 0.18, tie_p[1] + 0.31
+    block.height = block.top
+    return block, landing, ends
+
+
+def build_rows(drawing, devices, ring_x):
+    switches = [d for d in devices if is_switch(d)]
+    block, landing, straps = switch_block(drawing, switches, ring_x)
+    top = Row("switch", False)
+    top.elements.append(block)
+    rows = [top]
+    for index, bits in enumerate(LOGIC_ROWS):
+        for kind in ("pmos", "nmos"):
+            row = Row(f"logic_{kind[0]}{index + 1}", kind == "nmos")
+            members = [d for d in devices if d["model"].endswith(kind) and not is_switch(d) and d["bit"] in bits]
+            members.sort(key=lambda d: (bits.index(d["bit"]), next(i for i, n in enumerate(LOGIC) if n in d["name"]), d["name"]))
+            fill_row(drawing, row, members)
+            rows.append(row)
+    return rows, landing, straps
 
 
 # Channels
@@ -478,11 +687,15 @@ def main():
     drawing = Drawing()
     array = draw_array(drawing, units)
 
-    # Rows under the array, centred on it
-    rows = build_rows(drawing, transistors)
+    # Switch block, then the logic rows centred under it
+    rows, landing, straps = build_rows(drawing, transistors, array["tap"][0])
+    block = rows[0].elements[0]
+    block_centre = (block.left + block.right) / 2
+    for row in rows[1:]:
+        row.shift(block_centre - (row.elements[0].x + row.end()) / 2)
     for row in rows:
-        row.shift(array["centre"] - row.end() / 2)
-        print(f"cdac: row {row.name}: {len(row.elements)} elements, {row.end() - row.elements[0].x:.1f} um")
+        low = min(e.x + e.left for e in row.elements)
+        print(f"cdac: row {row.name}: {len(row.elements)} elements, {row.end() - low:.1f} um")
     order = [row.channel for row in rows]
     index = {name: i for i, name in enumerate(order)}
 
@@ -496,26 +709,44 @@ def main():
         for pin in found:
             reach[pin[0]].add(index[channel])
 
-    # Metal4 slots: the bottom-plate lines and the ring's tie first, then the nets of several channels
-    slots, taken = {}, []
+    # Exits from the buses: the free place nearest each group's middle, the landing on the PMOS bar
+    # nearest the exit and clear of the gate lines, and a Metal3 jog where the two differ
     free = list(array["exits"])
-    for net in sorted((n for n in reach if re.fullmatch(r"bp\d", n)), key=lambda n: ORDER.index(int(n[2:]))):
-        xs = sorted(p[1] for c in order for p in pins[c] if p[0] == net)
-        target = xs[len(xs) // 2]
-        best = min(free, key=lambda x: abs(x - target))
+    exits = {}
+    for net in sorted(landing, key=lambda n: ORDER.index(int(n[2:]))):
+        land = landing[net]
+        best = min(free, key=lambda x: abs(x - land["joiner"]))
         free = [x for x in free if abs(x - best) >= SLOT_PITCH]
-        slots[net] = best
-        taken.append((best, (-1, max(reach[net])), 2.5 * SLOT_PITCH))
+        exits[net] = best
+        low, high = land["xs"][0], land["xs"][-1]
+        places = [snap(min(max(best, low), high))] + sorted(land["xs"], key=lambda x: abs(x - best))
+        clear = [x for x in places if all(abs(x - line) >= SLOT_CLEAR for line in block.lines)
+                 and (abs(x - best) < 1e-6 or abs(x - best) >= SLOT_PITCH)]
+        if not clear:
+            fail(f"{net}: no place on its bar clear of the gate lines for its slot")
+        land["x"] = clear[0]
+        block.shapes += [("via2", land["x"] - 0.095, land["y"] - 0.095, land["x"] + 0.095, land["y"] + 0.095),
+                         ("m3", land["x"] - 0.145, land["y"] - 0.26, land["x"] + 0.145, land["y"] + 0.26),
+                         ("via3", land["x"] - 0.095, land["y"] - 0.095, land["x"] + 0.095, land["y"] + 0.095)]
+        print(f"cdac: {net} leaves the array at x = {best:.2f} and lands at x = {land['x']:.2f}")
+
+    # Metal4 slots of the nets of several channels, clear of the block's own Metal4
+    slots, taken = {}, []
     slots[RING] = array["tap"][0]
-    taken.append((slots[RING], (-1, max(reach[RING])), 2.5 * SLOT_PITCH))
-    left_all = min(min(r.elements[0].x for r in rows), array["bottom"])
+    taken.append((slots[RING], (-1, max(reach[RING], default=0)), 2.5 * SLOT_PITCH))
+    for layer, x1, y1, x2, y2 in block.shapes:
+        if layer == "m4":
+            taken.append(((x1 + x2) / 2, (0, 0), 0.99 * SLOT_PITCH))
+    for net, land in landing.items():
+        taken.append((land["x"], (0, 0), 0.99 * SLOT_PITCH))
+    left_all = min(min(r.elements[0].x + r.elements[0].left for r in rows), array["bottom"])
     right_all = max(max(r.end() for r in rows), array["width"] - array["bottom"])
     for net in sorted((n for n in reach if len(reach[n]) > 1 and n not in slots),
-                      key=lambda n: (n not in WIDE, -(max(reach[n]) - min(reach[n])), n)):
+                      key=lambda n: (-(max(reach[n]) - min(reach[n])), n)):
         xs = sorted(p[1] for c in order for p in pins[c] if p[0] == net)
         target = xs[len(xs) // 2]
         span = (min(reach[net]), max(reach[net]))
-        keep = 2.5 * SLOT_PITCH if net in WIDE else 0.99 * SLOT_PITCH
+        keep = 0.99 * SLOT_PITCH
         best = None
         for step in range(int((right_all - left_all) / SLOT_PITCH) + 1):
             x = snap(left_all + SLOT_PITCH * (step + 1))
@@ -549,7 +780,8 @@ def main():
             last_width = width
         return snap(y - (last_width or 0) / 2)
 
-    bottom = array["bottom"] - ARRAY_CLEAR
+    jogs = [net for net in landing if abs(exits[net] - landing[net]["x"]) > 1e-6]
+    bottom = array["bottom"] - ARRAY_CLEAR - JOG_PITCH * len(jogs)
     for row in rows:
         low, high = row.extent()
         if not row.mirrored:
@@ -569,6 +801,8 @@ def main():
                 drawing.box(layer, gx1, gy1, gx2, gy2)
             if element.cell is not None:
                 drawing.place(element.cell, element.x, row.y, row.mirrored)
+            for cell, dx, dy, mirrored in element.cells:
+                drawing.place(cell, element.x + dx, row.y + dy, mirrored)
         for first, past in row.wells:
             members = row.elements[first:past]
             x1 = members[0].x - 0.31
@@ -591,28 +825,53 @@ def main():
                 y = track_y[channel, net][0]
                 drawing.box("m3", left, y - width / 2, right, y + width / 2)
 
-    # Slots in Metal4; the bottom-plate lines start at their bus under the bottom row
+    # Slots in Metal4
     for net, x in slots.items():
         ys = [track_y[c, net][0] for c in order if (c, net) in track_y]
+        if net in straps:
+            ys.append(rows[0].y + straps[net][2])
         if not ys:
             fail(f"{net} has a slot and no track")
         for y in ys:
             drawing.via("via3", x, y)
-        if net in BUS_Y:
-            ys.append(BUS_Y[net])
-            drawing.via("via3", x, BUS_Y[net])
-            xs = array["line_x"][net] + [x]
-            drawing.box("m3", min(xs) - 0.145, BUS_Y[net] - TRACK_WIDTH / 2, max(xs) + 0.145, BUS_Y[net] + TRACK_WIDTH / 2)
-        elif net == RING:
+        if net == RING:
             ys.append(array["tap"][1])
+        if net in straps:
+            # a strap that is also the ring's net reaches the ring's slot
+            y = rows[0].y + straps[net][2]
+            drawing.box("m3", x - 0.145, y - STRAP_W / 2, straps[net][0], y + STRAP_W / 2)
         drawing.box("m4", x - 0.12, min(ys) - 0.145, x + 0.12, max(ys) + 0.145)
+
+    # Bottom-plate exits: bus, Metal4 through the ring, a Metal3 jog where needed, Metal4 to the landing
+    jog_y = snap(array["bottom"] - ARRAY_CLEAR + 0.1)
+    lowest = {}
+    for net in sorted(landing, key=lambda n: ORDER.index(int(n[2:]))):
+        x_exit, x_land = exits[net], landing[net]["x"]
+        y_land = rows[0].y + landing[net]["y"]
+        bus = BUS_Y[net]
+        drawing.via("via3", x_exit, bus)
+        xs = array["line_x"][net] + [x_exit]
+        drawing.box("m3", min(xs) - 0.145, bus - TRACK_WIDTH / 2, max(xs) + 0.145, bus + TRACK_WIDTH / 2)
+        if abs(x_exit - x_land) < 1e-6:
+            drawing.box("m4", x_exit - 0.12, y_land - 0.145, x_exit + 0.12, bus + 0.145)
+            continue
+        jog_y -= JOG_PITCH
+        drawing.box("m4", x_exit - 0.12, jog_y - 0.145, x_exit + 0.12, bus + 0.145)
+        drawing.via("via3", x_exit, jog_y)
+        drawing.box("m3", min(x_exit, x_land) - 0.145, jog_y - 0.12, max(x_exit, x_land) + 0.145, jog_y + 0.12)
+        drawing.via("via3", x_land, jog_y)
+        drawing.box("m4", x_land - 0.12, y_land - 0.145, x_land + 0.12, jog_y + 0.145)
 
     # Port labels
     for port in ports:
         if port == "top":
             continue
+        if port in straps:
+            x1, x2, y = straps[port]
+            drawing.label(port, "m3", x1, rows[0].y + y - STRAP_W / 2, x1 + 1.0, rows[0].y + y + STRAP_W / 2)
+            continue
         if port in BUS_Y:
-            x = slots[port]
+            x = exits[port]
             drawing.label(port, "m4", x - 0.12, array["bottom"] - 1.0, x + 0.12, array["bottom"] - 0.2)
             continue
         found = [(c, seg) for c in order for _, lane in tracks[c] for seg in lane if seg[2] == port]
