@@ -54,7 +54,8 @@ ARRAY_CLEAR = 1.0     # bottom ring to the first switch row
 WIDE = ("vrefn", "vrefp")
 
 # Switch block: PMOS row over NMOS row, sources facing the straps between them
-STRAP_W = 0.36        # vrefn and vrefp straps on Metal3
+STRAP_W = 0.3         # vrefn and vrefp straps on Metal3
+SHIELD_W = 0.5        # vrefp on Metal1 under the vrefn strap
 STRAP_STEP = 0.7      # source bar to strap to strap to source bar
 GROUP_GAP = 0.8       # between two bits' switch groups
 JOG_PITCH = 0.6       # Metal3 jogs from an exit to its group
@@ -554,6 +555,8 @@ def switch_block(drawing, devices, ring_x):
             add("m2", riser - 0.1, min(bar_y, strap_y) - 0.145, riser + 0.1, max(bar_y, strap_y) + 0.145)
             if top:
                 via("via2", riser, strap_y)
+            elif device["s"] == "vrefp":
+                via("via1", riser, straps["vrefn"])
 
         # one bar per row, one joiner between the rows, the bars stretched to it where needed
         low, high = max(min(bars["n"]), min(bars["p"])), min(max(bars["n"]), max(bars["p"]))
@@ -587,11 +590,13 @@ def switch_block(drawing, devices, ring_x):
     # slot landings go on the PMOS bar once the exits are chosen
     block.lines = [line for _, line in lines]
 
-    # straps between the rows
+    # straps between the rows; vrefp also runs on Metal1 under vrefn, which keeps vrefn's strap
+    # off the substrate, because the two taps move together in every MSB trial
     ends = {}
     for net, y in straps.items():
         add("m3", left, y - STRAP_W / 2, right, y + STRAP_W / 2)
         ends[net] = (left, right, y)
+    add("m1", left, straps["vrefn"] - SHIELD_W / 2, right, straps["vrefn"] + SHIELD_W / 2)
 
     # substrate tie along the foot, well tie along the top
     add("activ", left, rail[0], right, rail[1])
@@ -784,7 +789,10 @@ def main():
     bottom = array["bottom"] - ARRAY_CLEAR - JOG_PITCH * len(jogs)
     for row in rows:
         low, high = row.extent()
-        if not row.mirrored:
+        if row is rows[0]:
+            row.y = snap(bottom - JOG_PITCH - high)
+            bottom = lay_tracks(row.channel, row.y - CLEAR)
+        elif not row.mirrored:
             row.y = snap(bottom - ROW_GAP - high)
             bottom = lay_tracks(row.channel, row.y - CLEAR)
         else:
