@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all deps sim test check signoff crossings datasheet-plots clean
 
-all: deps rtl-cosim rtl-gates build/offset_harness.vvp layout
+all: deps rtl-cosim rtl-gates build/offset_harness.vvp layout extracted
 
 # Python packages of the measurements
 deps:

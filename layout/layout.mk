@@ -3,9 +3,22 @@
 PDK_ROOT ?= /opt/pdk
 KLAYOUT_BATCH = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: layout layout-png
+DRAWN_CELLS := rdac cdac preamp latch
 
-layout: build/layout/rdac.gds build/layout/cdac.gds build/layout/preamp.gds build/layout/latch.gds
+.PHONY: layout extracted layout-png
+
+layout: $(foreach cell,$(DRAWN_CELLS),build/layout/$(cell).gds)
+
+# netlists that the sign-off simulates: Magic's extraction with each transistor's fingers merged
+extracted: $(foreach cell,$(DRAWN_CELLS),build/extracted/$(cell).merged.spice)
+
+build/extracted/%.spice: build/layout/%.gds circuits/%.spice layout/extraction.toml
+	signoff extract layout/extraction.toml $*
+
+build/extracted/%.merged.spice: build/extracted/%.spice scripts/merge_fingers.py
+	python3 scripts/merge_fingers.py $< $@
+
+.SECONDARY: $(foreach cell,$(DRAWN_CELLS),build/extracted/$(cell).spice)
 
 build/layout/rdac.gds: layout/rdac.py circuits/rdac.spice
 	@mkdir -p build/layout
