@@ -177,28 +177,35 @@ def string_resistance(rdac_text, sheet=RPPD_SHEET):
 
 
 def array_capacitance(cdac_text):
-    """Return (unit capacitance in F, top-plate wire capacitance in F) of the cdac netlist."""
+    """Return the unit capacitance in F of the cdac netlist."""
     body = subcircuit(cdac_text, "cdac")
     caps = instances(body, "cap_cmim")
     sizes = {(cap["w"], cap["l"]) for nodes, cap in caps}
     if len(caps) != 2 ** CAPACITOR_BITS or len(sizes) != 1:
         raise ModelError(f"the cdac holds {len(caps)} cap_cmim units of {len(sizes)} sizes, not "
                          f"{2 ** CAPACITOR_BITS} of one size")
-    unit = cmim_capacitance(*sizes.pop())
+    return cmim_capacitance(*sizes.pop())
+
+
+def top_wire_capacitance(core_text):
+    """Return the estimated capacitance in F of the wire from the array's top plate to the next cells."""
+    body = subcircuit(core_text, "urbsar_wires")
     wire = re.search(r"(?im)^c\w*\s+top\s+vss\s+(\S+)", body)
     if not wire:
-        raise ModelError("the cdac has no top-plate wire capacitance")
-    return unit, si_value(wire.group(1))
+        raise ModelError("the wires between the blocks have no top-plate capacitance")
+    return si_value(wire.group(1))
 
 
 def design_figures(root=ROOT, reference=REFERENCE, rate=RATE):
     """Return the model's figures for the 5+5 design at tt, read from its netlists.
 
-    The top plate's parasitic is the cdac's own top-plate wire capacitance. The comparator's input
-    and the sampler's top-plate switch add to it, and are left out.
+    The top plate's parasitic is the estimated wire from the array to the next cells. The array's
+    own extracted wiring, the comparator's input and the sampler's top-plate switch add to it,
+    and are left out.
     """
     string = string_resistance((root / "circuits" / "rdac.spice").read_text())
-    unit, top_wire = array_capacitance((root / "circuits" / "cdac.spice").read_text())
+    unit = array_capacitance((root / "circuits" / "cdac.spice").read_text())
+    top_wire = top_wire_capacitance((root / "circuits" / "urbsar.spice").read_text())
     parasitic = top_wire / unit
     static, switching, total = dac_power(reference, string, unit, rate, RESISTOR_BITS, CAPACITOR_BITS, parasitic)
     return {

@@ -6,7 +6,7 @@ import pytest
 from urbsar import dacpower
 from urbsar.dacpower import (ModelError, array_capacitance, average_energy, capacitor_phase_energy, cmim_capacitance,
                              conversion_energy, dac_power, resistor_phase_energy, rppd_resistance, step_energies,
-                             string_resistance)
+                             string_resistance, top_wire_capacitance)
 
 
 def repeats(energy, segment):
@@ -106,9 +106,12 @@ def test_kit_units():
 def test_design_netlists():
     rdac = (dacpower.ROOT / "circuits" / "rdac.spice").read_text()
     cdac = (dacpower.ROOT / "circuits" / "cdac.spice").read_text()
-    assert string_resistance(rdac) == pytest.approx(32 * rppd_resistance(2.8e-6, 5.2e-6), rel=1e-9)
-    unit, top = array_capacitance(cdac)
-    assert unit == pytest.approx(24.64e-15, rel=1e-6) and top == pytest.approx(50e-15, rel=1e-9)
+    core = (dacpower.ROOT / "circuits" / "urbsar.spice").read_text()
+    assert string_resistance(rdac) == pytest.approx(32 * rppd_resistance(2.9e-6, 5.04e-6), rel=1e-9)
+    assert array_capacitance(cdac) == pytest.approx(24.64e-15, rel=1e-6)
+    assert top_wire_capacitance(core) == pytest.approx(10e-15, rel=1e-9)
+    with pytest.raises(ModelError):
+        top_wire_capacitance(core.replace("cwtop top vss", "cwtop top vdd"))
 
     figures = dacpower.design_figures()
     assert figures["model_reference_static_uw"] == pytest.approx(1e6 / figures["string_ohm"], rel=1e-12)
