@@ -89,34 +89,37 @@ xib6 tb6 t6 vdd vss latch_inv wn=4.8u wp=9.6u
 * Trim varactors on the integrating nodes
 * A varactor is on (inverted) when its source and drain sit at vss. A set bit loads da,
 * which slows the inp side, so a larger code needs a larger v(inp) - v(inn) for q = 1.
+* A unit finger is 0.15 um by 0.5 um. The longer channel raises the on-state gate capacitance
+* against the overlap, fringe and wiring that load da and db in both states, which at
+* l = 0.19u left the extracted latch about half of the required trim range.
 * weight 1, 1 unit fingers
-xva0 tb0 da tb0 vss sg13_lv_nmos w=0.15u l=0.19u ng=1
+xva0 tb0 da tb0 vss sg13_lv_nmos w=0.15u l=0.5u ng=1
 * weight 2, 2 unit fingers
-xva1 tb1 da tb1 vss sg13_lv_nmos w=0.30u l=0.19u ng=2
+xva1 tb1 da tb1 vss sg13_lv_nmos w=0.30u l=0.5u ng=2
 * weight 4, 4 unit fingers
-xva2 tb2 da tb2 vss sg13_lv_nmos w=0.60u l=0.19u ng=4
+xva2 tb2 da tb2 vss sg13_lv_nmos w=0.60u l=0.5u ng=4
 * weight 8, 8 unit fingers
-xva3 tb3 da tb3 vss sg13_lv_nmos w=1.20u l=0.19u ng=8
+xva3 tb3 da tb3 vss sg13_lv_nmos w=1.20u l=0.5u ng=8
 * weight 16, 16 unit fingers
-xva4 tb4 da tb4 vss sg13_lv_nmos w=2.40u l=0.19u ng=16
+xva4 tb4 da tb4 vss sg13_lv_nmos w=2.40u l=0.5u ng=16
 * weight 32, 32 unit fingers
-xva5 tb5 da tb5 vss sg13_lv_nmos w=4.80u l=0.19u ng=32
+xva5 tb5 da tb5 vss sg13_lv_nmos w=4.80u l=0.5u ng=32
 * weight 64, 64 unit fingers
-xva6 tb6 da tb6 vss sg13_lv_nmos w=9.60u l=0.19u ng=64
+xva6 tb6 da tb6 vss sg13_lv_nmos w=9.60u l=0.5u ng=64
 * weight 1, complement side
-xvb0 t0 db t0 vss sg13_lv_nmos w=0.15u l=0.19u ng=1
+xvb0 t0 db t0 vss sg13_lv_nmos w=0.15u l=0.5u ng=1
 * weight 2, complement side
-xvb1 t1 db t1 vss sg13_lv_nmos w=0.30u l=0.19u ng=2
+xvb1 t1 db t1 vss sg13_lv_nmos w=0.30u l=0.5u ng=2
 * weight 4, complement side
-xvb2 t2 db t2 vss sg13_lv_nmos w=0.60u l=0.19u ng=4
+xvb2 t2 db t2 vss sg13_lv_nmos w=0.60u l=0.5u ng=4
 * weight 8, complement side
-xvb3 t3 db t3 vss sg13_lv_nmos w=1.20u l=0.19u ng=8
+xvb3 t3 db t3 vss sg13_lv_nmos w=1.20u l=0.5u ng=8
 * weight 16, complement side
-xvb4 t4 db t4 vss sg13_lv_nmos w=2.40u l=0.19u ng=16
+xvb4 t4 db t4 vss sg13_lv_nmos w=2.40u l=0.5u ng=16
 * weight 32, complement side
-xvb5 t5 db t5 vss sg13_lv_nmos w=4.80u l=0.19u ng=32
+xvb5 t5 db t5 vss sg13_lv_nmos w=4.80u l=0.5u ng=32
 * weight 64, complement side
-xvb6 t6 db t6 vss sg13_lv_nmos w=9.60u l=0.19u ng=64
+xvb6 t6 db t6 vss sg13_lv_nmos w=9.60u l=0.5u ng=64
 
 * Buffer the outputs, so that both see the same load whatever the SR state.
 * A NAND latch straight on xa and xb gave the previous decision a Miller load, and the

@@ -14,8 +14,9 @@ NOTE = ("note: input_uv is an estimate from .noise, not a transient noise run, s
         "no noise in a transient")
 
 # The extreme codes' staircases reach the centre, because the drawn latch's wiring on da and db
-# can pull their trips well inside the model's 8 mV
-TRIM_CODES = ((64, -4e-3, 4e-3, 1e-3), (72, -2e-3, 6e-3, 1e-3), (0, -28e-3, 0.0, 1e-3), (127, 0.0, 28e-3, 1e-3))
+# can pull their trips well inside the model's 8 mV. They also reach 40 mV, because the trip of
+# code 127 lies near 31 mV at ff_hot, where the centre code sits about 2.5 mV above zero.
+TRIM_CODES = ((64, -4e-3, 4e-3, 1e-3), (72, -2e-3, 10e-3, 1e-3), (0, -40e-3, 0.0, 1e-3), (127, 0.0, 40e-3, 1e-3))
 
 # printed name, figure of the block runs, scale
 PRINTED = (("input_uv", "comparator_uv_rms", 1.0), ("preamp_uv", "preamp_uv_rms", 1.0),
