@@ -23,7 +23,7 @@ SOURCE_OHM = 200.0
 PREFIX = "block_"
 
 # trim codes, and the staircase of each around its expected trip, in volts
-TRIM_CODES = ((64, -4e-3, 4e-3, 1e-3), (72, -2e-3, 6e-3, 1e-3), (0, -28e-3, -8e-3, 1e-3), (127, 8e-3, 28e-3, 1e-3))
+TRIM_CODES = ((64, -4e-3, 4e-3, 1e-3), (72, -2e-3, 10e-3, 1e-3), (0, -40e-3, -8e-3, 1e-3), (127, 8e-3, 40e-3, 1e-3))
 TRIM_CENTRE, TRIM_NEAR = 64, 72
 REGENERATION_SHARE = 0.25
 
@@ -617,8 +617,8 @@ def trim_figures(runner, header, netlist, vdd, codes=TRIM_CODES):
     reruns = []
     for shift in (0.0, 0.5):
         plan = trim_plan(codes, shift=shift)
-        codes = [code for code, _, _ in plan]
-        fields = {f"trim{bit}": staircase([vdd * ((code >> bit) & 1) for code in codes]) for bit in range(7)}
+        clock_codes = [code for code, _, _ in plan]
+        fields = {f"trim{bit}": staircase([vdd * ((code >> bit) & 1) for code in clock_codes]) for bit in range(7)}
         try:
             runner.run("trim", fill("trim.sp", header=header, netlist=netlist, root=ROOT,
                                     stairs=staircase([level for _, level, _ in plan]),
