@@ -134,6 +134,24 @@ The drawn array loaded vrefn with 64 fF more than its schematic
    0.5 LSB there, for about 4 uW more at tt, and signoff/rdac.toml still passes with it (signoff
    run on a copy of the tree, 2026-12-25). The string is now 15 kOhm.
 
+The reworked switch block still loaded vrefn with 30 to 35 fF
+   Each bit's four switches now form one group under that bit's exit from the array, PMOS row over
+   NMOS row with the drains on one Metal2 bar each and the vrefn and vrefp straps on Metal3 between
+   the rows, and the logic sits in three row pairs at most 60.7 um wide. That gave 44.5, 47.0
+   and 42.1 fF at tt, ss_cold and ff_hot (commit f6796bf). vrefp on Metal1 under a 0.3 um vrefn
+   strap gave 42.8, 45.3 and 40.4 fF (commit 88cfd1d), and the same drawing reads 30.3 to 35.2 fF
+   once the extraction's fingers are merged (see the entry under Testbenches). At tt bp4 alone
+   carries 12.4 fF to vss and bp3 8.0 fF, mostly in the Metal4 exits through the dummy ring and
+   the drain bars, while the array's own plates, lines and buses carry 15.5 fF and its top plate
+   7.2 fF. The 25 fF budget would leave under 2 fF for the switches' wiring, so the row stays
+   open with these three layouts recorded, and the converter's msb_settling row, which the 15 kOhm
+   string holds, judges what the excess costs. The cell is 69.2 x 96.7 um.
+
+   Four slips of the reworked drawing were mended on the way: bp5's two one-finger devices of
+   different widths left their drain bars apart, a PMOS gate's Metal2 pad was under the 0.144 um2
+   minimum (M2.d), the PMOS and NMOS risers to one strap stood 0.1 um apart (V2.a, V2.b and M2.b),
+   and a PMOS gate line landed on the NMOS gate stub below it, which shorted nen to nenb in LVS.
+
 The tap-step rows could not see a coupling to vrefn
    bp5 moves only with vrefn, so a weight of bp5 measured by stepping vrefn took in any coupling of
    the top plate to vrefn and cancelled it in the tap steps. With the dummy ring tied to vrefn the
@@ -175,6 +193,35 @@ The drawn preamp coupled its input to an output
 The drawn latch loaded xa and xb unequally
    With the output inverters in the logic rows, xa and xb carried 16.5 and 13.6 fF of wiring. The
    inverters now sit at the ends of the core rows, and the two nodes carry 12.6 and 13.4 fF.
+
+The drawn latch's trim reached only +-6.5 mV at ss_cold
+   The first extraction of the latch put 29 fF of wiring on da and db, and the trim of code 0 did
+   not reach -8 mV at ss_cold. Shorter verticals and two back-to-back varactor row pairs brought it
+   to 17.4 and 18.0 fF, and the extracted comparator then reached -9.43 to +9.31 mV at tt, -6.52
+   to +6.49 mV at ss_cold and -12.32 to +12.06 mV at ff_hot (signoff run of
+   signoff/comparator.toml, 2026-12-25), against at least +-12 mV at every corner. About 9 fF of
+   that wiring is the varactor fingers' own field poly and their shared gate bars, which no
+   placement removes. On the schematic at ss_cold with capacitors standing in for the wiring
+   (signoff sim on a scratch copy of the latch, 2026-12-25), 17 fF more on each node gave -8.87 to
+   +8.67 mV and 30 fF more -7.22 to +7.02 mV. A varactor's on-state capacitance grows with its
+   gate area while its overlap and fringe, which load da and db whatever the code, stay the same,
+   so a longer channel buys reach per fF of fixed load:
+
+   * 0.30 x 0.5 um units with 40 fF more: the run stopped on a too small time step at 2.81 us,
+     and the half-step rerun of the trim run failed on a fault of its own, since mended;
+   * 0.15 x 1.0 um with 40 fF more: -27.07 to +26.08 mV and a step of 0.377 mV at ss_cold, so the
+     step would pass 0.6 mV at ff_hot;
+   * 0.15 x 0.7 um with 39 fF more: stopped on a too small time step at 0.98 us;
+   * 0.15 x 0.5 um with 38 fF more: -17.83 to +17.29 mV and 0.264 mV at ss_cold, -22.04 to
+     +21.54 mV at tt and -26.09 to +25.96 mV at ff_hot.
+
+   The units are now 0.15 x 0.5 um, with the same binary weights and drivers, and the trip still
+   moves by 0.35 mV from code 63 to 64 at ss_cold, against a mean step of 0.26 mV. The extracted
+   latch carries 24.2 and 24.5 fF on da and db and gives -23.07 to +22.78 mV (step 0.346 mV) at
+   tt, -17.82 to +17.85 mV (0.266 mV) at ss_cold and -28.02 to +27.60 mV (0.422 mV) at ff_hot
+   (signoff run of signoff/comparator.toml, 2026-12-25). The latch integrates for 0.79 to
+   0.84 ns in place of 0.38 to 0.55 ns, and its noise estimate fell by 4 to 6 uV. The trim
+   runs' staircases reach 40 mV now, because code 127 trips near 31 mV at ff_hot.
 
 The drawn latch failed DRC and LVS on its first runs
    pSD.i, pSD.j and Cnt.f failed where the end ties of the back-to-back varactor rows sat under the
