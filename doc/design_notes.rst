@@ -591,6 +591,26 @@ make check missed its CPU budget
    1b6c4ce make check took 1740 s and its simulations 157 CPU-minutes (power 20 in place of 31),
    and the total power read 158.1 uW against 157.6 uW over two conversions.
 
+The extracted cells' fingers more than doubled the converter's run time
+   Magic gives each finger of a transistor as a device of its own, so the extracted latch held 330
+   transistors in place of the schematic's 79 (the trim varactors alone 254), the array 250 in
+   place of 146 and the preamp 19 in place of 5. A levels run at tt with the drawn array, preamp
+   and latch had not finished after 24 minutes, against 11.7 minutes on the schematic (signoff sim
+   on a trial configuration, 2026-12-25, with about five other simulations on the machine).
+   scripts/merge_fingers.py now merges the fingers that share gate, bulk, length and both
+   diffusion nets into one device with the summed width, junction areas and perimeters and ng for
+   the number of fingers, which is how the schematics and the kit's MOS wrapper describe a
+   multi-finger transistor (the wrapper takes given areas as the device's totals). Every
+   configuration simulates the merged netlists, and the same levels run took 13.0 minutes at tt
+   and 17.2 at ff_hot (signoff sim of levels, 2026-12-25).
+
+   The two forms do not simulate alike. For a 16-finger 0.4/0.3 um NMOS, off with drain and
+   source at 0.5 V, the kit's model gives 4.26 fF at the drain for sixteen single-finger devices
+   and 3.09 fF for the merged one, with the same total areas and perimeters (an AC run by hand at
+   tt, 2026-12-25), and the array's added load on vrefn reads 42.8 fF at tt per finger and
+   32.7 fF merged (cdac_vrefn, signoff sim, 2026-12-25). The merged form is the one the
+   schematics use, so the extracted and schematic figures compare like with like.
+
 The preamp's lag read from single steps scattered over nanoseconds
    scripts/decision_timing.py read the preamp's time constant as the half-way delay of each
    small top-plate step, over ln 2. In the levels waveforms of the CI run of commit f95f129 those

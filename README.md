@@ -105,6 +105,7 @@ script's rule checks and their tests, and KLayout draws the layout.
 | `make sim` | builds the controller for d_cosim and converts a ramp and a sine at tt, printing every code |
 | `make check` | builds everything, runs the unit tests, the controller testbench and the own rule checks, then `signoff run` on each configuration in `signoff/` |
 | `make crossings` | each block's shortest bench at four crossings of the specification's ranges, outside CI |
+| `make layout`, `make extracted` | the drawn cells' GDS in build/layout, and their extracted netlists with merged fingers in build/extracted |
 | `make flow` | the controller through the kit's stock OpenROAD flow (build/flow), printing its slacks and route violations |
 | `make datasheet-plots` | the datasheet's curves in doc/ from the last `signoff run` (needs matplotlib, which it installs) |
 | `signoff sim signoff/urbsar.toml BENCH --corner tt` | one bench at one corner, while you work |
@@ -114,24 +115,58 @@ final values, because the trim search needs the bias and the references settled.
 release the controller takes 62 clocks to trim the comparator, then converts continuously. Each
 code appears on dout with a one-clock valid pulse at the start of the next conversion.
 
-## The drawn string and tap mux
+## The drawn cells
 
-The resistor string and its tap mux (cell rdac) are drawn by layout/rdac.py, a klayout.db
-script that reads circuits/rdac.spice and places the kit's PCells. The 32 rppd units lie in one
-row as two interleaved halves, so each unit sits beside its mirror in the string and a linear
-gradient along the row is largely cancelled, with a shorted dummy unit at each end. Each tap
-switch sits under its own tap, the select buffers and group enables beside the switches, and
-every PMOS switch in an n-well of its own tied to its tap or group node. `make layout` writes
-build/layout/rdac.gds and `make layout-png` draws doc/rdac_layout.png from it.
+Four cells of the analog core are drawn, each by one klayout.db script that places the kit's
+PCells and draws its wires explicitly: the resistor string and tap mux (rdac), the capacitor
+array with its bit switches (cdac), and the comparator's preamp and latch. `make layout` writes
+build/layout/CELL.gds, and `make layout-png` the pictures in doc/. Every converter bench
+simulates the four cells from their extraction, so the sampler and the bias are the only blocks
+still simulated from their netlists, with the wires between the blocks estimated in
+circuits/urbsar.spice.
+
+Magic's extraction gives each finger of a transistor as a device of its own, which more than
+doubled the converter benches' run time. `make extracted` therefore extracts every drawn cell
+with `signoff extract` (layout/extraction.toml lists them) and merges the parallel fingers of
+each transistor into one device with their summed width, junction areas and perimeters
+(scripts/merge_fingers.py). Every configuration names the merged netlists as its extracted
+ones, and signoff checks that each matches its schematic and keeps Magic's capacitance.
+
+The resistor string (layout/rdac.py) lies in one row as two interleaved halves, so each unit sits
+beside its mirror in the string and a linear gradient along the row is largely cancelled, with
+a shorted dummy unit at each end. Each tap switch sits under its own tap, the select buffers and
+group enables beside the switches, and every PMOS switch in an n-well of its own tied to its tap
+or group node.
 
 ![rdac layout](doc/rdac_layout.png)
 
-signoff/rdac.toml signs the block off on its own: zero DRC errors in the kit's deck, an LVS match,
-capacitance extraction, the tap-mux on-resistance at ss_cold and the tap accuracy at every corner
-on the extracted netlist, and a planted layout fault (a unit shorted by its strap) that LVS must
-catch. In signoff/urbsar.toml the rdac has its layout key, so every converter bench simulates the
-extracted string and mux, while the other blocks are still simulated as schematics with estimated
-wire loads. `make rules` measures two of the kit's rules on the GDS with an own script
+The array (layout/cdac.py) places its 32 cap_cmim units on a 4 x 8 common-centroid grid, each
+bit's units symmetric about the centre and bp0 and bp5 in the middle, inside a ring of dummy
+units with both plates on vss. The top plate runs on TopMetal1 as one strap a row and a spine
+on the centre line, and leaves between two dummies without crossing one. The bottom-plate lines
+run on Metal4 under the plates' Metal5, and each bit's four switches form one group under its
+exit, with vrefn and vrefp as straps between the PMOS and NMOS rows and the drivers below.
+
+![cdac layout](doc/cdac_layout.png)
+
+The preamp (layout/comparator.py, left) has its input pair as one row of ten fingers in the
+order D A A B B B B A A D, with shorted dummies at the ends, its rppd loads as four series units
+each, interdigitated A B B A A B B A between shorted dummies, the tail mirror beside the pair and the band-limit
+capacitor above. The latch (right) is mirror-symmetric about its strobe line, with the trim
+varactors of da and db in the same order on both sides.
+
+![comparator layout](doc/comparator_layout.png)
+
+Each cell signs off on its own, with zero DRC errors in the kit's deck, an LVS match and
+capacitance extraction:
+
+| Configuration | Rows on the extracted cell |
+|---|---|
+| signoff/rdac.toml | tap-mux on-resistance at ss_cold, tap accuracy at every corner; a planted unit shorted by its strap, which LVS must catch |
+| signoff/cdac.toml | bit weights, the top plate's step when vrefn moves from tap 16 to taps 0 and 31 with every plate following, the added load on vrefn, the top plate's wiring; a planted dummy ring on vrefn, which the tap 31 step must catch |
+| signoff/comparator.toml | noise estimate of the preamp and the latch from .noise, trim range and step at every corner |
+
+`make rules` measures two of the kit's rules on every drawn GDS with an own script
 (layout/rules.py): LU.b, and the spacing beside wide lines on Metal1 to Metal5 and TopMetal2.
 
 ## The model, the DAC power model and the controller's flow
@@ -161,12 +196,12 @@ OpenSTA; the flow bench prints them with the router's violations. Nothing it wri
 | Folder | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit per block, and the parents comparator.spice and urbsar.spice. Every file is hand-written except rdac.spice, which scripts/gen_rdac.py writes from its tables of switch sizes (edit the script, then run it) |
-| layout/ | the rdac layout script, its picture, and the own rule checks |
+| layout/ | one layout script per drawn cell, their pictures' scripts, the extraction list and the own rule checks |
 | rtl/ | the SAR controller and its d_cosim wrapper |
 | benches/ | ngspice testbenches, each printing the figures that the specification's rows judge; benches/model/ holds the model's block-simulation decks |
 | urbsar/ | Python measurements used by the benches, the error and noise model (model.py), its block runs (blocks.py) and the DAC power model (dacpower.py) |
 | flow/ | the controller's OpenROAD flow script, its SDC and the slack reader |
-| scripts/ | the rdac netlist writer, controller synthesis and its state map, the decision-instant reader, the bench run-time summary, the results table writer and the datasheet's curves |
+| scripts/ | the rdac netlist writer, the finger merge of extracted netlists, controller synthesis and its state map, the decision-instant reader, the bench run-time summary, the results table writer and the datasheet's curves |
 | tests/ | unit tests of the measurements, the controller testbench, and planted faults |
 | signoff/ | the sign-off configurations, the locked limits, the list of open items, and the crossings configuration (signoff/crossings/, run by `make crossings` outside CI) |
-| doc/ | the datasheet with its curves, design review, design notes and the layout picture |
+| doc/ | the datasheet with its curves, design review, design notes and the layout pictures |
