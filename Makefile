@@ -33,11 +33,26 @@ test: all
 	$(MAKE) rtl-test rtl-gate-test rules
 
 # sign-off of every configuration
+# The drawn cells' configurations run beside the converter's, whose longest bench sets the wall
+# time, each into a log of its own that is printed when it ends.
+CELL_CONFIGS := $(filter-out signoff/urbsar.toml,$(CONFIGS))
+
 signoff: all
-	@for config in $(CONFIGS); do \
-	  echo "signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	@mkdir -p build/logs
+	@for config in $(CELL_CONFIGS); do \
+	  echo "signoff run $$config (log in build/logs/$$(basename $$config .toml).log)"; \
+	  ( signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1; \
+	    echo $$? > build/logs/$$(basename $$config .toml).status ) & \
+	done; \
+	echo "signoff run signoff/urbsar.toml"; \
+	signoff run signoff/urbsar.toml; status=$$?; \
+	wait; \
+	for config in $(CELL_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "signoff run $$config:"; cat build/logs/$$name.log; \
+	  [ "$$(cat build/logs/$$name.status)" = 0 ] || status=1; \
+	done; \
+	exit $$status
 
 check: test signoff
 

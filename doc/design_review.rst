@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design work by readers who had no part in it, each working concrete
 cases through it by hand. The table keeps every fault that was shown, with its fix and the run that
 covers it. A second reading of the plan added the next two rows, and the review of the first
-release the next six, the last two of which release 0.3 carries.
+release the next six, the last two of which release 0.3 carries. The last five rows come from the
+review of the plan for the drawn core and the bootstrapped sampler; the last three of them concern
+the bootstrapped sampler of release 0.5, which is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -136,3 +138,47 @@ release the next six, the last two of which release 0.3 carries.
        1.6 times the plan's, which the model carries into its SNDR
      - model bench at every corner (sndr row, met in the CI run of commit f3638dd); ron bench
        (275 Ohm at ss_cold)
+   * - ss_cold, the 0.25 V trial into tap 8 or 24 with the array drawn: the plates' capacitance to
+       the substrate, which the cap_cmim model lacks, and a dummy ring on vrefn load vrefn and
+       push msb_settling (0.200 LSB) over its 0.25 LSB row
+     - serious
+     - The dummy ring sits on vss, the bottom-plate lines run under the plates, and grounded metal
+       only fills gaps. The drawn array still adds 30 to 35 fF on vrefn against a 25 fF budget
+       (listed as out of reach after three recorded layouts), so the string went from 16 to
+       15 kOhm; the wires between the blocks, now estimated apart from the leaves, load the top
+       plate with about 40 fF in place of 73 fF
+     - cdac_vrefn in signoff/cdac.toml, extracted against schematic at every corner;
+       msb_settling at ss_cold with the array drawn: 0.112 LSB (model bench, signoff sim,
+       2026-12-25) against 0.200 LSB on the schematic
+   * - tt, the convert ramp near tap 31: a top-plate line across a dummy on vrefn couples a
+       tap-dependent charge, about 0.6 LSB at tap 31 for 1 fF, which no row sees
+     - serious
+     - The ring sits on vss and the top plate's TopMetal1 straps cross no dummy. The cdac
+       configuration steps vrefn from tap 16 to taps 0 and 31 with every plate following and
+       compares the top plate's step with the array's attenuation, and a planted ring on vrefn
+       must fail it
+     - tap0_step and tap31_step in signoff/cdac.toml (within 0.067 LSB at every corner; the
+       planted ring reads 2.5 to 3.1 LSB); convert at tt and levels at every corner with the
+       array drawn, 2.4 mV and 997.6 mV inputs included
+   * - Every corner, the first valid code after cal_done: a bootstrap capacitor recharged only in
+       the conversion clocks is empty after reset and calibration, and the first code reads about
+       512
+     - serious
+     - The capacitor is recharged whenever it is not boosting, in reset and calibration too
+     - release 0.5, not built yet: the first valid code after cal_done at 0.1 V and 0.9 V at
+       ss_cold and ff_hot
+   * - ron_sampler and the model's sampler run sweep vin in DC, where a bootstrap capacitor is
+       empty, so they would measure an unboosted switch
+     - serious
+     - A hold phase charges the capacitor before each tracking measurement, windows of at most
+       83 ns, one input step per window
+     - release 0.5, not built yet: the boosted node printed in both decks, clocked decks at
+       ss_cold and ff_hot
+   * - ff_hot: the SNDR targets rest on the preamp's current, which cannot pay for them; 120 to
+       135 uV of the comparator's estimate does not fall with current
+     - serious
+     - The estimate is split into preamp, latch and reference node, each lever is chosen by its
+       measured cost, and the 59 dB stretch stays printed as missed where the sum shows it out
+       of reach
+     - release 0.5 for the levers; the comparator configuration already prints the preamp's and
+       the latch's shares apart (comparator_noise, extracted cells)
