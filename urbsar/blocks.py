@@ -112,16 +112,6 @@ def array_units(netlist):
     return dict(sorted(segments.items()))
 
 
-def latch_input_device(netlist):
-    """Return the model and parameter words of the latch transistor gated by its first input."""
-    ports, body = subckt(netlist, "latch")
-    for line in body:
-        words = line.split()
-        if words[0].lower().startswith("x") and len(words) > 5 and words[2] == ports[0] and "=" not in words[5]:
-            return " ".join(words[5:])
-    raise BlockError(f"the latch has no transistor gated by {ports[0]}")
-
-
 def kit_cap_model(header):
     """Return the cmim area and perimeter capacitance and temperature coefficients of the header's corner.
 

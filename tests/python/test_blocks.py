@@ -43,10 +43,6 @@ def test_missing_subcircuit_fails():
         blocks.subckt((CASES / "cells.spice").read_text(), "sampler")
 
 
-def test_latch_input_device():
-    assert blocks.latch_input_device((CASES / "cells.spice").read_text()) == "sg13_lv_nmos w=2u l=0.2u ng=2"
-
-
 def kit_header(section):
     return f".lib {CASES / 'kit' / 'cornerCAP.lib'} {section}\n.temp 27\n"
 
