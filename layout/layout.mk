@@ -20,26 +20,26 @@ build/extracted/%.merged.spice: build/extracted/%.spice scripts/merge_fingers.py
 
 .SECONDARY: $(foreach cell,$(DRAWN_CELLS),build/extracted/$(cell).spice)
 
-build/layout/rdac.gds: layout/rdac.py circuits/rdac.spice
+build/layout/rdac.gds: layout/rdac.py layout/helpers.py circuits/rdac.spice
 	@mkdir -p build/layout
 	$(KLAYOUT_BATCH) -r layout/rdac.py
 
-build/layout/cdac.gds: layout/cdac.py circuits/cdac.spice
+build/layout/cdac.gds: layout/cdac.py layout/helpers.py circuits/cdac.spice
 	@mkdir -p build/layout
 	$(KLAYOUT_BATCH) -r layout/cdac.py
 
 # one script draws both comparator cells
-build/layout/preamp.gds build/layout/latch.gds &: layout/comparator.py circuits/preamp.spice circuits/latch.spice
+build/layout/preamp.gds build/layout/latch.gds &: layout/comparator.py layout/helpers.py circuits/preamp.spice circuits/latch.spice
 	@mkdir -p build/layout
 	$(KLAYOUT_BATCH) -r layout/comparator.py
 
 layout-png: doc/rdac_layout.png doc/cdac_layout.png doc/comparator_layout.png
 
-doc/rdac_layout.png: layout/plot_rdac.py build/layout/rdac.gds
+doc/rdac_layout.png: layout/plot_rdac.py layout/plot_helpers.py build/layout/rdac.gds
 	$(KLAYOUT_BATCH) -r layout/plot_rdac.py
 
-doc/cdac_layout.png: layout/plot_cdac.py build/layout/cdac.gds
+doc/cdac_layout.png: layout/plot_cdac.py layout/plot_helpers.py build/layout/cdac.gds
 	$(KLAYOUT_BATCH) -r layout/plot_cdac.py
 
-doc/comparator_layout.png: layout/plot_comparator.py build/layout/preamp.gds build/layout/latch.gds
+doc/comparator_layout.png: layout/plot_comparator.py layout/plot_helpers.py build/layout/preamp.gds build/layout/latch.gds
 	$(KLAYOUT_BATCH) -r layout/plot_comparator.py

@@ -1,7 +1,13 @@
 # comparator layout picture
 
+import os
+import sys
+
 import klayout.db as db
-import klayout.lay as lay
+
+# add this folder to sys.path, which klayout -r leaves out, to import the helpers
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from plot_helpers import save_picture
 
 CELLS = ("preamp", "latch")
 GDS = globals().get("gds", "build/layout/{cell}.gds")
@@ -27,21 +33,5 @@ for name in CELLS:
     top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x - box.left, -box.top))))
     x += box.width() + SPACE
 
-view = lay.LayoutView()
-view.set_config("background-color", "#ffffff")
-view.set_config("grid-visible", "false")
-view.set_config("text-visible", "false")
-view.show_layout(both, False)
-view.max_hier()
-view.clear_layers()
-for (layer, datatype), colour, dither in STYLE:
-    props = lay.LayerPropertiesNode()
-    props.source = f"{layer}/{datatype}@1"
-    props.fill_color = props.frame_color = colour
-    props.dither_pattern = 5 if dither else 2
-    props.transparent = True
-    view.insert_layer(view.end_layers(), props)
-view.zoom_fit()
-box = top.dbbox()
-view.save_image(PNG, 720, max(240, round(720 * box.height() / box.width()) + 40))
+save_picture(both, STYLE, PNG)
 print(f"plot_comparator: wrote {PNG}")

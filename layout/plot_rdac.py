@@ -1,7 +1,11 @@
 # rdac layout picture
 
-import klayout.db as db
-import klayout.lay as lay
+import os
+import sys
+
+# add this folder to sys.path, which klayout -r leaves out, to import the helpers
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from plot_helpers import save_picture
 
 GDS = globals().get("gds", "build/layout/rdac.gds")
 PNG = globals().get("png", "doc/rdac_layout.png")
@@ -11,21 +15,5 @@ STYLE = [((31, 0), 0x80c080, 1), ((1, 0), 0x40a040, 0), ((14, 0), 0xd0a040, 1), 
          ((128, 0), 0xff8080, 0), ((8, 0), 0x4060ff, 0), ((10, 0), 0xa060e0, 0),
          ((30, 0), 0x40c0e0, 0), ((50, 0), 0xe0c000, 0)]
 
-view = lay.LayoutView()
-view.set_config("background-color", "#ffffff")
-view.set_config("grid-visible", "false")
-view.set_config("text-visible", "false")
-view.load_layout(GDS, True)
-view.max_hier()
-view.clear_layers()
-for (layer, datatype), colour, dither in STYLE:
-    props = lay.LayerPropertiesNode()
-    props.source = f"{layer}/{datatype}@1"
-    props.fill_color = props.frame_color = colour
-    props.dither_pattern = 5 if dither else 2
-    props.transparent = True
-    view.insert_layer(view.end_layers(), props)
-view.zoom_fit()
-box = view.active_cellview().layout().top_cell().dbbox()
-view.save_image(PNG, 720, max(240, round(720 * box.height() / box.width()) + 40))
+save_picture(GDS, STYLE, PNG)
 print(f"plot_rdac: wrote {PNG}")
