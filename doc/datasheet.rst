@@ -15,8 +15,10 @@ a SystemVerilog controller (rtl/sar_ctrl.sv) runs the search and the start-up tr
 
 Every figure below names its source: *model* (the error and noise model, urbsar/model.py, fed by
 block simulations at the same corner), *schematic* (transistor simulation of the hand-written
-netlists with estimated wire loads) or *extracted* (the drawn rdac's extracted netlist, used in
-every converter bench). The figures come from one CI run, named above the table.
+netlists, with the wires between the blocks estimated) or *extracted* (the netlists extracted from
+the drawn rdac, cdac, preamp and latch, which every converter bench uses; the sampler and the bias
+are still simulated from their schematics). The figures come from one CI run, named above the
+table.
 
 Pins
 ----
@@ -41,7 +43,7 @@ Pins
        reference
    * - vrefh, vrefl
      - analog in
-     - 1.0 V and 0 V reference, across the 16 kOhm string (about 62 uA)
+     - 1.0 V and 0 V reference, across the 15 kOhm string (about 66 uA)
    * - clk
      - digital in
      - 24 MHz clock, 50 % duty; the DAC changes on the rising edge and the latch decides while
@@ -280,6 +282,25 @@ stretch is missed (57.70 dB at ss_cold), which signoff/pending, the list that CI
 shortest benches also ran at four crossings of the ranges (``make crossings``, outside CI), and
 every one held there (design notes).
 
-The resistor string and tap mux are drawn and extracted; the sampler, the array, the bias, the
-preamp, the latch and the controller's cells in the converter benches are simulated from their
-netlists with estimated wire loads.
+The resistor string and tap mux, the array and the comparator's preamp and latch are drawn and
+extracted, and each signs off on its own (signoff/rdac.toml, cdac.toml and comparator.toml). The
+array adds 30 to 35 fF on vrefn against its 25 fF budget, which three recorded layouts could not
+bring lower; signoff/pending lists it, and the converter's msb_settling row, which the 15 kOhm
+string holds, shows what it costs. The sampler, the bias and the controller's cells in the
+converter benches are simulated from their netlists, with the wires between the blocks estimated.
+
+Layout
+------
+
+The drawn cells, from their layout scripts (``make layout-png``): the array with its dummy ring
+and its bit switches below it,
+
+.. image:: cdac_layout.png
+
+the preamp (left) and the latch (right),
+
+.. image:: comparator_layout.png
+
+and the resistor string with its tap mux.
+
+.. image:: rdac_layout.png
