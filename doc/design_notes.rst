@@ -611,6 +611,18 @@ The extracted cells' fingers more than doubled the converter's run time
    32.7 fF merged (cdac_vrefn, signoff sim, 2026-12-25). The merged form is the one the
    schematics use, so the extracted and schematic figures compare like with like.
 
+The levels record on the drawn core stopped at ss_cold
+   With the drawn array, preamp and latch, the levels record at ss_cold stopped on a too small time
+   step at 5.02 us, 15 minutes in, and its rerun with chgtol = 1e-16 had not finished when the
+   bench's 40 minutes ran out (signoff sim of levels, 2026-12-25, about five simulations on the
+   machine). This is the failure of the offset runs (see above): the drawn latch, with its 0.5 um
+   varactors, integrates for about 0.84 ns at ss_cold and regenerates more slowly. The same deck
+   with a 0.9 ns largest step in place of 1 ns finished the whole record in 26.6 minutes, and
+   with chgtol = 1e-15 it ran over 35 minutes before it was stopped (ngspice by hand on the
+   bench's deck, 2026-12-25). The levels bench now takes 0.9 ns steps at every corner, and keeps
+   its rerun, with a time-out of 80 minutes so that a rerun can finish. The step sizes that a
+   circuit leads to decide where this failure falls, so a later change can bring it back.
+
 The preamp's lag read from single steps scattered over nanoseconds
    scripts/decision_timing.py read the preamp's time constant as the half-way delay of each
    small top-plate step, over ln 2. In the levels waveforms of the CI run of commit f95f129 those
