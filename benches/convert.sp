@@ -10,7 +10,8 @@
 * The slopes stay under 0.25 V/us, so the tracking delay is under 0.2 LSB.
 bsource vsrc 0 v = time < tconvert ? 0.008 : time < tsine ? 0.008 + 0.984 * (time - tconvert) / (144 * period) : 0.5 + 0.492 * cos(3.14159265 * (time - tsine) / (144 * period))
 
-.tran 1n {tstop}
+* a 2 ns largest step with the trapezoidal integration of converter.inc (design notes)
+.tran 2n {tstop}
 
 .control
 * Keep the default trtol. The bridges would lower it to 1 for the whole circuit,

@@ -3,6 +3,10 @@
 * source vsrc and the run. The supplies, references and clock ramp together,
 * and rst_n is released 1 us after they are all final (see the design notes).
 
+* Trapezoidal integration with a 2 ns largest step (in each deck's .tran) takes about a third
+* fewer time points than gear with 0.9 or 1 ns, for the same codes and trim (design notes).
+.options method=trap
+
 .param period = {1 / 24e6}
 .param tramp = 0.5u
 .param trelease = {tramp + 1u + 0.3 * period}

@@ -19,9 +19,10 @@ vlevel level 0 pwl(0 0.002441
 + {tlevels + 72 * period} 0.748535 {tlevels + 72 * period + 1n} 0.751465
 + {tlevels + 84 * period} 0.751465 {tlevels + 84 * period + 1n} 0.997559)
 
-* A 0.9 ns largest step, since with 1 ns the record on the drawn core stopped on a too small time
-* step at ss_cold (design notes), and the rerun that then follows takes over twice as long.
-.tran 0.9n {tstop}
+* A 2 ns largest step with the trapezoidal integration of converter.inc. With gear and 1 ns the
+* record on the drawn core stopped on a too small time step at ss_cold, and with gear and 0.9 ns
+* it finished; the trapezoidal record finishes at every corner in fewer points (design notes).
+.tran 2n {tstop}
 
 .control
 * Keep the default trtol. The bridges would lower it to 1 for the whole circuit,

@@ -101,7 +101,10 @@ abridge_out [drst_n dsample dcal dcmp_en dtrim6 dtrim5 dtrim4 dtrim3 dtrim2 dtri
 
 * Start from rest with uic. Every source is at 0 V at time 0, so the operating point
 * is all zero, and its gmin and source stepping only cost time.
-.tran 1n {tstop} uic
+* Trapezoidal integration and a 2 ns largest step take about 28 % fewer iterations than
+* gear and 1 ns, for the same trip points within one 32 uV search step (design notes).
+.tran 2n {tstop} uic
+.options method=trap
 
 .control
 * Keep the default trtol. The bridges would lower it to 1 for the whole circuit,

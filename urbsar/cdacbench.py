@@ -101,7 +101,7 @@ xcdac top bp0 bp1 bp2 bp3 bp4 bp5 vrefn vrefp b0 b1 b2 b3 b4 conv vdd 0 cdac
 * comparator input gate, about 20 fF
 xcmp top 0 cap_cmim w=3.65u l=3.65u
 
-.tran 0.1n {STOP:.6e} uic
+.tran 1n {STOP:.6e} uic
 
 .control
 set num_threads=1

@@ -55,7 +55,7 @@ def converter_deck(header, netlist):
 * -1 dBFS near-Nyquist tone
 bsource vsrc 0 v = 0.5 + 0.4456 * sin(6.283185307 * 977k * time)
 
-.tran 1n {{tstop}}
+.tran 2n {{tstop}}
 
 .control
 set xtrtol=7

@@ -38,7 +38,8 @@ vb2 b2 0 pwl(0 0 {4 * tbit} 0 {4 * tbit + 100p} {vdd} {4.5 * tbit} {vdd} {4.5 * 
 vb3 b3 0 pwl(0 0 {5 * tbit} 0 {5 * tbit + 100p} {vdd} {5.5 * tbit} {vdd} {5.5 * tbit + 100p} 0)
 vb4 b4 0 pwl(0 0 {6 * tbit} 0 {6 * tbit + 100p} {vdd} {6.5 * tbit} {vdd} {6.5 * tbit + 100p} 0)
 
-.tran 0.1n {7.5 * tbit} uic
+* a 1 ns largest step: the weights read the settled top plate, and agree with 0.1 ns to six digits
+.tran 1n {7.5 * tbit} uic
 
 .control
 set num_threads=1
