@@ -34,14 +34,17 @@ test: all
 
 # sign-off of every configuration
 # The drawn cells' configurations run beside the converter's, whose longest bench sets the wall
-# time, each into a log of its own that is printed when it ends.
+# time, each into a log of its own that is printed when it ends. They take two cores each, so
+# that the machine is not loaded far beyond its cores while they run: a full machine costs CPU
+# time of its own (design notes).
 CELL_CONFIGS := $(filter-out signoff/urbsar.toml,$(CONFIGS))
+CELL_CORES := 2
 
 signoff: all
 	@mkdir -p build/logs
 	@for config in $(CELL_CONFIGS); do \
 	  echo "signoff run $$config (log in build/logs/$$(basename $$config .toml).log)"; \
-	  ( signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1; \
+	  ( signoff run -j $(CELL_CORES) $$config > build/logs/$$(basename $$config .toml).log 2>&1; \
 	    echo $$? > build/logs/$$(basename $$config .toml).status ) & \
 	done; \
 	echo "signoff run signoff/urbsar.toml"; \

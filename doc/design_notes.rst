@@ -647,3 +647,47 @@ A levels run at ff_hot stopped in the latch
    offset runs meet. The rerun with chgtol = 1e-16 that the offset bench makes now lives beside
    simulate() in urbsar/powerbench.py, and the levels bench and the power bench's converter run
    use it too.
+
+make check took 240 CPU-minutes on the drawn core
+   In the CI run of commit 26a2dbf make check took 2278 s and 240 CPU-minutes, against the budget
+   of 180: the extracted array, preamp and latch made each converter bench slower (levels at tt
+   11.7 to 15.9 minutes, convert 19.8 to 24.9, power 18.8 to 23.0, single runs on an idle
+   machine), the three drawn cells' configurations added about 24 minutes of runs, and a full
+   machine costs CPU time of its own: one offset record took 55.5 s of CPU with two other
+   simulations beside it and 72 to 74 s with five to ten (ngspice by hand, 2026-12-25).
+   ngspice's own counts show where the time goes: nearly all of it is the devices' evaluation,
+   so the number of iterations decides it. Three changes, each checked against the run before it
+   (ngspice and signoff sim by hand on this tree, 2026-12-25):
+
+   * Trapezoidal integration with a 2 ns largest step, in place of gear with 1 ns (0.9 ns in
+     levels), in the offset, levels and convert records and the power bench's converter record.
+     An offset record at -40 C took 37,446 iterations in place of 51,935, and at 85 C 34,058 in
+     place of 49,473, with the same trimmed offsets and an untrimmed one that moved by one 32 uV
+     search step; all 80 mismatch samples at ss_cold ended within 0.40 mV after the trim, as in
+     the CI run, with two records rerun in place of three. The levels record at tt kept 17,065
+     time points in place of 25,770, and gave the same codes and trim code (48); at ss_cold and
+     ff_hot it finished with worst errors of 1 and 2 LSB and 62 calibration clocks, as in the CI
+     run, and the decision instants that scripts/decision_timing.py reads from it lie within
+     0.05 ns of benches/decision.inc. convert at tt gave 1 LSB, and power 168.8 uW against 170.1
+     (its controller part follows the codes in the window, and the first code moved). Each gear
+     step of 1 ns rather than 2 ns alone, or trap with 3 or 4 ns, gained less (47,554 iterations
+     for gear at 2 ns; 36,493 and 35,824 for trap at 3 and 4 ns).
+   * The array's settled weights read with a 1 ns largest step in place of 0.1 ns: cdac_weights
+     took 18 s in place of 47 s at tt with the same bit weights and tap steps within 0.0004 LSB,
+     and the model's array run 14 s in place of 37 s with the same weights to six digits.
+   * The power bench's kit-cell controller held its 536 storage nodes with .ic lines, and
+     ngspice's operating point under them took 475 to 536 s of the run's 1,200 (about 0.8 s an
+     iteration, against 0.05 s for the same circuit without them). Each node is now tied to its
+     level through a switch of 1 Ohm that opens 20 to 40 ps into the run: the operating point took
+     30 s, every storage node held, the outputs matched the RTL at all 14 clocks, and the
+     controller's power over the window was the same to six digits (59.672 uW with gear); the
+     power bench as a whole gave the same figures in 1,064 s of CPU in place of 1,721 s. Trapezoidal
+     integration would save about 180 s more there, but moved that figure by 1.1 %, so the
+     controller's run keeps gear.
+
+   Tried and not kept: trapezoidal integration of the comparator's trim staircase (19 % faster,
+   but the latch's integration time, which windows its noise, moved from 764 to 804 ps), a 0.1
+   or 0.5 ns step in cdac_vrefn (its charge integral fell by 1 and 9 %), starting the controller
+   with uic (78 to 157 storage nodes lost their state), .nodeset in place of .ic (100 of 536
+   nodes flipped), source stepping and 1 TOhm shunts for that operating point (no faster), and a
+   larger trtol (ngspice holds it at 7 with XSPICE devices in the circuit).

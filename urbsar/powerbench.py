@@ -81,6 +81,26 @@ def replay(time, signal, level, shift, edge=100e-12):
     return " ".join(words)
 
 
+def held_nodes(conditions):
+    """Return deck lines that hold each node of the .ic conditions at its level through a switch that opens at 20 ps.
+
+    ngspice's operating point under 536 .ic lines took about 0.8 s an iteration on the kit-cell
+    controller, against 0.05 s without them, so the state is held through switches instead: the
+    operating point sees each node tied to vdd or ground through 1 Ohm, and the run lets go of it
+    before the first clock edge.
+    """
+    lines = ["vhold hold 0 pwl(0 {vdd} 20p {vdd} 40p 0)",
+             ".model holdswitch sw(vt = {vdd / 2} vh = 0 ron = 1 roff = 1e15)",
+             "vhigh level_high 0 {vdd}"]
+    for index, condition in enumerate(conditions):
+        match = re.fullmatch(r"\.ic v\((\S+)\)=(\S+)", condition)
+        if not match:
+            raise BenchError(f"cannot read the initial condition '{condition}'")
+        node, level = match.group(1), float(match.group(2))
+        lines.append(f"shold{index} {node} {'level_high' if level > 0 else '0'} hold 0 holdswitch")
+    return lines
+
+
 def controller_deck(header, gates, conditions, q_points, stop):
     """Return the kit-cell deck that starts a quarter period into a clock's high phase, from the given state."""
     loads = "\n".join(f"cload_{name} {name} 0 5f" for name in OUTPUTS)
@@ -104,8 +124,8 @@ xcontroller clk rst_n q {ports} vdd 0 sar_ctrl_gates
 * each output drives one block input inverter and its wire
 {loads}
 
-* register state of the RTL at the start
-{chr(10).join(conditions)}
+* register state of the RTL at the start, held until 40 ps
+{chr(10).join(held_nodes(conditions))}
 
 .tran 1n {stop:.6e}
 

@@ -96,8 +96,20 @@ def test_controller_deck_starts_in_a_high_phase_from_the_state():
     deck = controller_deck("header.spice", "gates.spice", [".ic v(xcontroller.x_1_.net5)=1.2"], "0 0", 1e-6)
     assert "pulse({vdd} 0 {period / 4}" in deck
     assert "vreset rst_n 0 {vdd}" in deck
-    assert ".ic v(xcontroller.x_1_.net5)=1.2" in deck
+    assert "shold0 xcontroller.x_1_.net5 level_high hold 0 holdswitch" in deck
+    assert ".ic v(" not in deck
     assert "uic" not in deck
+
+
+def test_held_nodes_tie_each_node_to_its_level_until_the_switches_open():
+    from urbsar.powerbench import BenchError, held_nodes
+
+    lines = held_nodes([".ic v(xcontroller.x_1_.net5)=1.2", ".ic v(xcontroller.x_1_.net2)=0"])
+    assert "shold0 xcontroller.x_1_.net5 level_high hold 0 holdswitch" in lines
+    assert "shold1 xcontroller.x_1_.net2 0 hold 0 holdswitch" in lines
+    assert any(line.startswith("vhold hold 0 pwl(0 {vdd} 20p {vdd} 40p 0)") for line in lines)
+    with pytest.raises(BenchError):
+        held_nodes(["v(xcontroller.x_1_.net5) = 1.2"])
 
 
 def test_ramp_is_read_from_the_converter_testbench():
