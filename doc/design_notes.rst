@@ -691,3 +691,12 @@ make check took 240 CPU-minutes on the drawn core
    with uic (78 to 157 storage nodes lost their state), .nodeset in place of .ic (100 of 536
    nodes flipped), source stepping and 1 TOhm shunts for that operating point (no faster), and a
    larger trtol (ngspice holds it at 7 with XSPICE devices in the circuit).
+
+   The drawn cells' configurations, which ran beside the converter's with every core each, now
+   take two cores each. In the CI run of commit 683dfc6, with all of these, make check took
+   2155 s and 217 CPU-minutes, with every row as before (levels 1, 1 and 2 LSB, power 168.8 uW,
+   every offset sample within 0.40 mV after the trim, two of them rerun). That run's machine was
+   slower than the one of the 26a2dbf run (an offset record at gear and 1 ns took 72 s of CPU on
+   an idle machine against about 60 s), so the two totals do not compare directly. The budget of
+   180 CPU-minutes is still missed and stays in signoff/pending: the 80 offset runs and the three
+   levels runs are most of it, and their number is the specification's.

@@ -89,14 +89,18 @@ the bootstrapped sampler of release 0.5, which is not built yet.
        66 to 100 CPU-minutes and each offset run 1.6 to 3
      - serious
      - The power bench starts the controller's kit cells two clocks before its window from the
-       RTL's register state (initial conditions on the storage nodes) and checks every output
-       against the RTL once a clock. The offset run ends one clock after its second search and
+       RTL's register state (its storage nodes held at their levels for the operating point) and
+       checks every output against the RTL once a clock. The offset run ends one clock after its second search and
        releases reset 1.0 us after the ramp, and the comparator characterisation runs only with
        the crossings. The offset bench holds the array's units alone in place of the static cdac,
        and dac_settle gave way to the model's shorter settling run. The converter benches release
        reset 1 us after a 0.5 us ramp, the offset search starts 4 clocks after its ramp, and the
        power is measured over one conversion. In the CI run of commit 1b6c4ce make check took
-       29.0 minutes and its simulations 157 CPU-minutes
+       29.0 minutes and its simulations 157 CPU-minutes. With the array and the comparator drawn
+       and extracted, the converter and offset records integrate trapezoidally with a 2 ns
+       largest step, the kit-cell controller's storage nodes are held through switches for its
+       operating point, and make check took 35.9 minutes and 217 CPU-minutes in the CI run of
+       commit 683dfc6, over the budget (signoff/pending)
      - CI's own figures: make check's wall and CPU time and each bench's run time, printed by
        .ci/run and kept in the README
    * - ss_cold: the MSB trials left 0.98 LSB 16 ns after a select change, an error that becomes DNL
