@@ -4,7 +4,8 @@
 * and rst_n is released 1 us after they are all final (see the design notes).
 
 * Trapezoidal integration with a 2 ns largest step (in each deck's .tran) takes about a third
-* fewer time points than gear with 0.9 or 1 ns, for the same codes and trim (design notes).
+* fewer time points than gear with 0.9 or 1 ns; the levels record at tt gave the same codes and
+* trim code with both (design notes).
 .options method=trap
 
 .param period = {1 / 24e6}

@@ -669,9 +669,9 @@ make check took 240 CPU-minutes on the drawn core
      ff_hot it finished with worst errors of 1 and 2 LSB and 62 calibration clocks, as in the CI
      run, and the decision instants that scripts/decision_timing.py reads from it lie within
      0.05 ns of benches/decision.inc. convert at tt gave 1 LSB, and power 168.8 uW against 170.1
-     (its controller part follows the codes in the window, and the first code moved). Each gear
-     step of 1 ns rather than 2 ns alone, or trap with 3 or 4 ns, gained less (47,554 iterations
-     for gear at 2 ns; 36,493 and 35,824 for trap at 3 and 4 ns).
+     (the controller's part, 59.5 against 60.8 uW, follows the codes in the window). Gear with a
+     2 ns step alone took 47,554 iterations, and trap with 3 or 4 ns 36,493 and 35,824, so 2 ns
+     with trap keeps most of the gain.
    * The array's settled weights read with a 1 ns largest step in place of 0.1 ns: cdac_weights
      took 18 s in place of 47 s at tt with the same bit weights and tap steps within 0.0004 LSB,
      and the model's array run 14 s in place of 37 s with the same weights to six digits.
@@ -689,14 +689,16 @@ make check took 240 CPU-minutes on the drawn core
    but the latch's integration time, which windows its noise, moved from 764 to 804 ps), a 0.1
    or 0.5 ns step in cdac_vrefn (its charge integral fell by 1 and 9 %), starting the controller
    with uic (78 to 157 storage nodes lost their state), .nodeset in place of .ic (100 of 536
-   nodes flipped), source stepping and 1 TOhm shunts for that operating point (no faster), and a
-   larger trtol (ngspice holds it at 7 with XSPICE devices in the circuit).
+   nodes flipped), source stepping for that operating point (not finished after as long as gmin
+   stepping took, when it was stopped), 1 TOhm shunts (ngspice still fell back to gmin stepping),
+   and trtol = 14 (the same iteration count: the deck's xtrtol = 7 sets it back to 7, as
+   ngspice's log says).
 
    The drawn cells' configurations, which ran beside the converter's with every core each, now
    take two cores each. In the CI run of commit 683dfc6, with all of these, make check took
    2155 s and 217 CPU-minutes, with every row as before (levels 1, 1 and 2 LSB, power 168.8 uW,
    every offset sample within 0.40 mV after the trim, two of them rerun). That run's machine was
-   slower than the one of the 26a2dbf run (an offset record at gear and 1 ns took 72 s of CPU on
+   slower than the one of the 26a2dbf run (an offset record at gear and 1 ns took 71 s of CPU on
    an idle machine against about 60 s), so the two totals do not compare directly. The budget of
    180 CPU-minutes is still missed and stays in signoff/pending: the 80 offset runs and the three
    levels runs are most of it, and their number is the specification's.

@@ -82,12 +82,12 @@ def replay(time, signal, level, shift, edge=100e-12):
 
 
 def held_nodes(conditions):
-    """Return deck lines that hold each node of the .ic conditions at its level through a switch that opens at 20 ps.
+    """Return deck lines that hold each node of the .ic conditions at its level through a switch that opens at 20 to 40 ps.
 
-    ngspice's operating point under 536 .ic lines took about 0.8 s an iteration on the kit-cell
-    controller, against 0.05 s without them, so the state is held through switches instead: the
-    operating point sees each node tied to vdd or ground through 1 Ohm, and the run lets go of it
-    before the first clock edge.
+    ngspice's operating point under the controller's .ic lines took over ten times longer an
+    iteration than without them (design notes), so the state is held through switches instead:
+    the operating point sees each node tied to vdd or ground through 1 Ohm, and the run lets go
+    of it long before the first clock edge.
     """
     lines = ["vhold hold 0 pwl(0 {vdd} 20p {vdd} 40p 0)",
              ".model holdswitch sw(vt = {vdd / 2} vh = 0 ron = 1 roff = 1e15)",
