@@ -1,16 +1,17 @@
 * urbsar converter testbench core
 * Shared by the whole-converter benches. The including deck defines the input
 * source vsrc and the run. The supplies, references and clock ramp together,
-* and rst_n is released 1 us after they are all final (see the design notes).
+* and rst_n is released 0.2 us after they are all final (see the design notes).
 
 * Trapezoidal integration with a 2 ns largest step (in each deck's .tran) takes about a third
 * fewer time points than gear with 0.9 or 1 ns; the levels record at tt gave the same codes and
-* trim code with both (design notes).
-.options method=trap
+* trim code with both (design notes). KLU factors the converter's matrix in about a quarter of
+* the time of ngspice's default solver, which was a fifth of the record's run time.
+.options method=trap klu
 
 .param period = {1 / 24e6}
 .param tramp = 0.5u
-.param trelease = {tramp + 1u + 0.3 * period}
+.param trelease = {tramp + 0.2u + 0.3 * period}
 
 * supplies and references
 vsupply vdd_source 0 pwl(0 0 {tramp} {vdd})
