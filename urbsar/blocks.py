@@ -1,5 +1,7 @@
 """Block simulations for the error model at one corner"""
 
+import fcntl
+import hashlib
 import json
 import math
 import re
@@ -16,6 +18,7 @@ from .waves import WaveError, crossings, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
+SHARED = ROOT / "build" / "blocks"
 LSB = 1.0 / 1024
 VCM = 0.5
 TCLK = 41.6667e-9
@@ -824,6 +827,59 @@ def run_blocks(header, netlist, workdir, corner, vdd, temp):
     figures["cpu_total_s"] = round(sum(runner.cpu.values()), 2)
     (workdir / "blocks.json").write_text(json.dumps(figures, indent=1) + "\n")
     return figures
+
+
+def included_files(text):
+    """Return the paths that the .include and .lib lines of a SPICE text name."""
+    return [Path(match.group(1)) for match in re.finditer(r"(?im)^\.(?:include|lib)\s+(\S+)", text)]
+
+
+def inputs_digest(header, netlist, corner, vdd, temp):
+    """Return a digest of what the block runs at one corner read.
+
+    That is the corner, the header and the cells with the files that they include, left out
+    their comment lines (signoff names the bench in one), and the project's decks, circuits and
+    code.
+    """
+    digest = hashlib.sha256(f"{corner} {float(vdd)!r} {float(temp)!r}".encode())
+    for path in (Path(header), Path(netlist)):
+        text = path.read_text(errors="replace")
+        lines = [line for line in text.splitlines() if not line.startswith("*")]
+        digest.update("\n".join(lines).encode())
+        for included in included_files(text):
+            digest.update(included.read_bytes())
+    sources = sorted(list((ROOT / "circuits").glob("*.spice")) + list((ROOT / "benches").rglob("*.sp")) +
+                     list((ROOT / "benches").rglob("*.inc")) + list((ROOT / "urbsar").glob("*.py")))
+    for path in sources:
+        digest.update(str(path.relative_to(ROOT)).encode())
+        digest.update(path.read_bytes())
+    return digest.hexdigest()
+
+
+def shared_blocks(header, netlist, workdir, corner, vdd, temp, store=SHARED):
+    """Return the block figures at one corner, and run the blocks only where no bench has run them on the same inputs.
+
+    The levels and the model bench both need them at every corner. The first of the two to get
+    here runs them into its own folder and leaves their figures in store, under the digest of
+    their inputs; the other waits on a lock meanwhile and then reads them, with a note that names
+    the folder of the runs. make signoff empties store before a sign-off run.
+    """
+    key = inputs_digest(header, netlist, corner, vdd, temp)
+    store = Path(store)
+    store.mkdir(parents=True, exist_ok=True)
+    with open(store / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        done = store / f"{key}.json"
+        if done.is_file():
+            record = json.loads(done.read_text())
+            print(f"note: the block figures at {corner} come from the runs in {record['folder']}, on the same "
+                  f"models, cells, decks and code (inputs digest {key[:12]})", flush=True)
+            Path(workdir).mkdir(parents=True, exist_ok=True)
+            (Path(workdir) / "blocks.json").write_text(json.dumps(record["figures"], indent=1) + "\n")
+            return record["figures"]
+        figures = json.loads(json.dumps(run_blocks(header, netlist, workdir, corner, vdd, temp)))
+        done.write_text(json.dumps({"folder": str(Path(workdir).resolve()), "figures": figures}) + "\n")
+        return figures
 
 
 def printed_lines(figures, prefix=PREFIX):

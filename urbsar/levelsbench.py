@@ -10,7 +10,7 @@ import numpy as np
 
 from . import model
 from .benchenv import SetupError, bench_environment
-from .blocks import BlockError, run_blocks
+from .blocks import BlockError, shared_blocks
 from .codes import cal_cycles, conversion_errors, worst_error
 from .powerbench import BenchError, simulate_or_rerun, testbench_core
 from .waves import WaveError, column, crossings, value_at
@@ -63,7 +63,7 @@ def main(argv=None):
         trim = found_trim(table, vdd)
 
         # the model's nominal transfer at this corner, with the transistors' trim
-        figures = run_blocks(header, netlist, folder / "blocks", bench.corner, vdd, bench.temp)
+        figures = shared_blocks(header, netlist, folder / "blocks", bench.corner, vdd, bench.temp)
         blocks = model.Blocks.from_dict(figures)
         volts = np.array([row[1] for row in rows])
         predicted = model.agreement_codes(volts, blocks, trim)

@@ -451,3 +451,76 @@ def test_array_shares():
 def test_array_missing_bit_fails():
     with pytest.raises(BlockError, match="bits"):
         blocks.array_figures(LogRunner(ARRAY_LOG.replace("bit_weight 3", "bit_weight 9")), "header", "netlist")
+
+
+# Block runs shared between the levels and the model bench
+
+def shared_inputs(folder, cells="xa a b sub\n"):
+    header = folder / "header.spice"
+    header.write_text("* tt\n.option reltol=1e-4\n.temp 27\n")
+    netlist = folder / "cells.spice"
+    netlist.write_text(f"* The cells of bench levels\n{cells}")
+    return header, netlist
+
+
+def counting_runs(monkeypatch):
+    runs = []
+
+    def fake_run(header, netlist, workdir, corner, vdd, temp):
+        runs.append(Path(workdir))
+        return {"corner": corner, "vdd": vdd, "trip_mv": {64: 0.5}, "cpu_total_s": 1.0}
+
+    monkeypatch.setattr(blocks, "run_blocks", fake_run)
+    return runs
+
+
+def test_second_bench_reads_the_first_ones_block_figures(tmp_path, monkeypatch, capsys):
+    runs = counting_runs(monkeypatch)
+    header, netlist = shared_inputs(tmp_path)
+    store = tmp_path / "store"
+    first = blocks.shared_blocks(header, netlist, tmp_path / "levels", "tt", 1.2, 27, store=store)
+    # the model bench's netlist differs only in signoff's comment line
+    other = tmp_path / "other.spice"
+    other.write_text(netlist.read_text().replace("bench levels", "bench model"))
+    second = blocks.shared_blocks(header, other, tmp_path / "model", "tt", 1.2, 27, store=store)
+    assert runs == [tmp_path / "levels"]
+    assert first == second and first["trip_mv"] == {"64": 0.5}
+    assert "come from the runs in" in capsys.readouterr().out
+    assert (tmp_path / "model" / "blocks.json").is_file()
+
+
+def test_block_figures_are_not_shared_across_other_inputs(tmp_path, monkeypatch):
+    runs = counting_runs(monkeypatch)
+    header, netlist = shared_inputs(tmp_path)
+    store = tmp_path / "store"
+    blocks.shared_blocks(header, netlist, tmp_path / "one", "tt", 1.2, 27, store=store)
+    blocks.shared_blocks(header, netlist, tmp_path / "two", "ss_cold", 1.08, -40, store=store)
+    changed = tmp_path / "changed.spice"
+    changed.write_text(netlist.read_text().replace("sub", "sub2"))
+    blocks.shared_blocks(header, changed, tmp_path / "three", "tt", 1.2, 27, store=store)
+    assert len(runs) == 3
+
+
+def test_block_figures_follow_an_included_file(tmp_path, monkeypatch):
+    runs = counting_runs(monkeypatch)
+    part = tmp_path / "part.spice"
+    part.write_text("xb c d sub\n")
+    header, netlist = shared_inputs(tmp_path, cells=f".include {part}\n")
+    store = tmp_path / "store"
+    blocks.shared_blocks(header, netlist, tmp_path / "one", "tt", 1.2, 27, store=store)
+    part.write_text("xb c e sub\n")
+    blocks.shared_blocks(header, netlist, tmp_path / "two", "tt", 1.2, 27, store=store)
+    assert len(runs) == 2
+
+
+def test_failed_block_runs_leave_nothing_to_share(tmp_path, monkeypatch):
+    header, netlist = shared_inputs(tmp_path)
+    store = tmp_path / "store"
+
+    def failing_run(*_):
+        raise BlockError("trim failed")
+
+    monkeypatch.setattr(blocks, "run_blocks", failing_run)
+    with pytest.raises(BlockError):
+        blocks.shared_blocks(header, netlist, tmp_path / "one", "tt", 1.2, 27, store=store)
+    assert not list(store.glob("*.json"))
