@@ -33,22 +33,26 @@ test: all
 	$(MAKE) rtl-test rtl-gate-test rules
 
 # sign-off of every configuration
-# The drawn cells' configurations run beside the converter's, whose longest bench sets the wall
-# time, each into a log of its own that is printed when it ends. They take two cores each, so
-# that the machine is not loaded far beyond its cores while they run: a full machine costs CPU
-# time of its own (design notes).
+# The drawn cells' configurations run one after another on one core, beside the converter's,
+# whose longest benches set the wall time, each into a log of its own that is printed at the
+# end. The converter's takes three quarters of the cores of a machine of eight or more: with
+# every core busy, each run took about 45 % more CPU time than alone, with three quarters of
+# them about 20 % (design notes).
 CELL_CONFIGS := $(filter-out signoff/urbsar.toml,$(CONFIGS))
-CELL_CORES := 2
+URBSAR_CORES := $(shell n=$$(nproc); if [ $$n -ge 8 ]; then echo $$((n * 3 / 4)); else echo $$n; fi)
 
+# The levels and model benches share their block runs at each corner through build/blocks
+# (urbsar/blocks.py), which starts empty for each sign-off run.
 signoff: all
+	@rm -rf build/blocks
 	@mkdir -p build/logs
-	@for config in $(CELL_CONFIGS); do \
-	  echo "signoff run $$config (log in build/logs/$$(basename $$config .toml).log)"; \
-	  ( signoff run -j $(CELL_CORES) $$config > build/logs/$$(basename $$config .toml).log 2>&1; \
-	    echo $$? > build/logs/$$(basename $$config .toml).status ) & \
-	done; \
-	echo "signoff run signoff/urbsar.toml"; \
-	signoff run signoff/urbsar.toml; status=$$?; \
+	@( for config in $(CELL_CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    signoff run -j 1 $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status; \
+	  done ) & \
+	echo "signoff run $(CELL_CONFIGS), one after another on one core (logs in build/logs)"; \
+	echo "signoff run -j $(URBSAR_CORES) signoff/urbsar.toml"; \
+	signoff run -j $(URBSAR_CORES) signoff/urbsar.toml; status=$$?; \
 	wait; \
 	for config in $(CELL_CONFIGS); do \
 	  name=$$(basename $$config .toml); \
