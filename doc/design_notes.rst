@@ -700,5 +700,46 @@ make check took 240 CPU-minutes on the drawn core
    every offset sample within 0.40 mV after the trim, two of them rerun). That run's machine was
    slower than the one of the 26a2dbf run (an offset record at gear and 1 ns took 71 s of CPU on
    an idle machine against about 60 s), so the two totals do not compare directly. The budget of
-   180 CPU-minutes is still missed and stays in signoff/pending: the 80 offset runs and the three
-   levels runs are most of it, and their number is the specification's.
+   180 CPU-minutes was still missed: the 80 offset runs and the three levels runs were most of
+   it, and their number is the specification's.
+
+   Most of the rest was the load itself. The same offset record (ss_cold, 85 C, on this machine,
+   ngspice by hand, 2026-12-25) took 35.1 s of CPU alone, 34.4 to 35.7 s with one or two copies
+   beside it, 37.1 to 48.7 s (42.2 on average) with six at once, and 42.4 to 57.8 s (50.9 on
+   average) with eight: about 20 % more at six busy cores of eight and 45 % more at eight. In the
+   683dfc6 run the converter's configuration kept all eight cores busy and the three drawn cells'
+   added six more processes, and the offset runs took 64.5 s of wall time each on average. Four
+   changes followed, checked with signoff sim by hand on this tree (levels and model at every
+   corner, convert and power at tt, 2026-12-25):
+
+   * make signoff runs the converter's configuration on three quarters of the cores of a
+     machine of eight or more (six here), and the drawn cells' configurations one after another
+     on one core beside it.
+   * The converter records factor their matrix with KLU (benches/converter.inc). ngspice's default
+     solver spent a fifth of the levels record in factoring: the first 3 us of the levels record at
+     tt ran 101 s in place of 129 s, side by side on an idle machine (factoring 7.4 s in place of
+     30.2 s, from ngspice's own counts), with the same iteration count within 1 % and the top
+     plate within 16 uV of the other solver's. The offset
+     record, a far smaller matrix, gained nothing (34.4 s against 34.2 s), so it keeps the
+     default.
+   * The converter records release reset 0.2 us after the ramp in place of 1 us: the startup
+     bench finds the bias current within 5 % of its final value at the end of the ramp at every
+     corner. The levels codes stayed at 1, 1 and 2 LSB with 62 calibration clocks and model
+     agreement within 1 LSB, convert at 1 LSB. The power went from 168.81 to 168.39 uW: the
+     tone's phase moved with the release, and the controller's share, which follows the codes in
+     the power window, from 59.5 to 57.21 uW.
+   * The levels and model benches ran the same block simulations at each corner, with the same
+     figures (128 to 191 s of CPU each in the 683dfc6 run). Whichever of the two comes first now
+     runs them and leaves their figures under a digest of their inputs (the corner's models, the
+     cells, the decks, circuits and code) in build/blocks, which make signoff empties; the other
+     reads them and names the folder of the runs (urbsar/blocks.py, shared_blocks).
+
+   Tried and not kept: a larger truncation tolerance for the offset record (xtrtol = 14 and 21
+   took 16 and 20 % fewer iterations, but moved one sample's untrimmed offset by three 32 uV
+   search steps and its trimmed offset by up to 0.19 mV).
+
+   In the CI run of commit 6ecd009 make check took 1751 s (29.2 minutes) and 135 CPU-minutes,
+   within the budget, with every row as in the 683dfc6 run except the power (168.39 uW): levels
+   1, 1 and 2 LSB, every offset sample within 0.40 mV after the trim with two of them rerun, DNL
+   0.25 and INL 1.077 LSB and SNDR 57.87 dB at ss_cold, msb_settling 0.110 LSB. The offset runs
+   took 41.6 s of wall time each on average there.

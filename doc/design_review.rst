@@ -56,7 +56,7 @@ the bootstrapped sampler of release 0.5, which is not built yet.
      - moderate
      - rst_n is held 2 us after the supplies and references are final, and settle_us counts from the
        end of the ramp, floored at 0
-     - startup bench; the levels, convert and power benches release reset 1 us after a 0.5 us
+     - startup bench; the levels, convert and power benches release reset 0.2 us after a 0.5 us
        ramp, a harder case than the rule
    * - The controller at 24 MHz takes 60 to 86 uW ungated, against a 50 uW line
      - moderate
@@ -94,13 +94,17 @@ the bootstrapped sampler of release 0.5, which is not built yet.
        releases reset 1.0 us after the ramp, and the comparator characterisation runs only with
        the crossings. The offset bench holds the array's units alone in place of the static cdac,
        and dac_settle gave way to the model's shorter settling run. The converter benches release
-       reset 1 us after a 0.5 us ramp, the offset search starts 4 clocks after its ramp, and the
+       reset 1 us (now 0.2 us) after a 0.5 us ramp, the offset search starts 4 clocks after its ramp, and the
        power is measured over one conversion. In the CI run of commit 1b6c4ce make check took
        29.0 minutes and its simulations 157 CPU-minutes. With the array and the comparator drawn
        and extracted, the converter and offset records integrate trapezoidally with a 2 ns
        largest step, the kit-cell controller's storage nodes are held through switches for its
        operating point, and make check took 35.9 minutes and 217 CPU-minutes in the CI run of
-       commit 683dfc6, over the budget (signoff/pending)
+       commit 683dfc6, over the budget. The converter records now factor with KLU, the levels
+       and model benches share their block runs, and the converter signs off on six of eight
+       cores with the drawn cells on one more, since a fully loaded machine cost about 45 % more
+       CPU time a run: make check took 29.2 minutes and 135 CPU-minutes in the CI run of commit
+       6ecd009
      - CI's own figures: make check's wall and CPU time and each bench's run time, printed by
        .ci/run and kept in the README
    * - ss_cold: the MSB trials left 0.98 LSB 16 ns after a select change, an error that becomes DNL
