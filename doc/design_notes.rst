@@ -743,3 +743,19 @@ make check took 240 CPU-minutes on the drawn core
    1, 1 and 2 LSB, every offset sample within 0.40 mV after the trim with two of them rerun, DNL
    0.25 and INL 1.077 LSB and SNDR 57.87 dB at ss_cold, msb_settling 0.110 LSB. The offset runs
    took 41.6 s of wall time each on average there.
+
+   The next CI run, of commit 088a2ba (the same code, with only the docs changed), took 2268 s and
+   182 CPU-minutes, with the same figures: its offset runs took 58.7 s each on average. The same
+   offset record alone took 32.8 to 35.5 s of CPU at different hours of the day, and six at once
+   38.9 s on average at one hour against 42.2 s at another, so the machine's speed under load moves
+   from run to run, by more than the margin. One more cut followed: the rdac's configuration
+   factors with KLU (signoff/rdac.toml), and rdac_ron took 17 s of CPU in place of 56 s at tt with
+   the same on-resistance and tap errors to seven digits at every corner. KLU was tried and not
+   kept elsewhere: ngspice's .noise does not run with it ('Noise simulation is not (yet) supported
+   with option KLU'), which rules it out for the options of the converter's and the comparator's
+   configurations; in the cdac's configuration it was about 20 % faster but moved the tap steps of
+   the review's vrefn run by up to 0.0015 LSB; and the model's sampler, settle and array decks
+   gained 0 to 3 s each. A core utilisation of 30 % in place of 40 % for the controller's flow saved
+   55 s of its 532 s of CPU and was not kept either, since it would change the routed controller
+   for little. In the CI run of commit 7b9b850 make check took 1994 s and 154 CPU-minutes, with the
+   same figures again and two offset records rerun.
