@@ -758,4 +758,6 @@ make check took 240 CPU-minutes on the drawn core
    gained 0 to 3 s each. A core utilisation of 30 % in place of 40 % for the controller's flow saved
    55 s of its 532 s of CPU and was not kept either, since it would change the routed controller
    for little. In the CI run of commit 7b9b850 make check took 1994 s and 154 CPU-minutes, with the
-   same figures again and two offset records rerun.
+   same figures again and two offset records rerun, and in that of commit 1b8b05b (only docs, the
+   open-items list and a comment changed) 2239 s and 175 CPU-minutes: both budgets are met, with
+   a thin margin when the machine is busy.

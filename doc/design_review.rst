@@ -105,7 +105,8 @@ the bootstrapped sampler of release 0.5, which is not built yet.
        cores with the drawn cells on one more, since a fully loaded machine cost about 45 % more
        CPU time a run: make check took 29.2 minutes and 135 CPU-minutes in the CI run of commit
        6ecd009, 37.8 and 182 in that of 088a2ba (the same code on a busier machine), and, with
-       the rdac's bench on KLU too, 33.2 and 154 in that of 7b9b850
+       the rdac's bench on KLU too, 33.2 and 154 in that of 7b9b850 and 37.3 and 175 in that of
+       1b8b05b
      - CI's own figures: make check's wall and CPU time and each bench's run time, printed by
        .ci/run and kept in the README
    * - ss_cold: the MSB trials left 0.98 LSB 16 ns after a select change, an error that becomes DNL

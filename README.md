@@ -79,8 +79,11 @@ system time of make check and its children, the OpenROAD flow, DRC, LVS and extr
 within the budget of 40 minutes and 180 CPU-minutes. The figure moves with the machine's other
 load: two CI runs of the commits before it on the same machine, with the same rows and figures,
 took 1751 s and 135 CPU-minutes (6ecd009) and 2268 s and 182 CPU-minutes (088a2ba); both ran
-the rdac's on-resistance bench without KLU, about 3 CPU-minutes more. The CI runs of commits
-683dfc6 and 26a2dbf, with every core loaded and before the changes in doc/design_notes.rst (entry
+the rdac's on-resistance bench without KLU, about 3 CPU-minutes more. The CI run of commit
+1b8b05b, which after 7b9b850 changed only the docs, signoff/pending and a comment, took 2239 s
+and 175 CPU-minutes with the same figures, so on this machine the margin under both budgets is
+thin when it is busy. The CI runs of commits 683dfc6 and 26a2dbf, with every core loaded and
+before the changes in doc/design_notes.rst (entry
 "make check took 240 CPU-minutes on the drawn core"), took 217 and 240 CPU-minutes. The run time
 of each bench in the run of 7b9b850, read from the run folders (wall time of each run, summed,
 with six or seven simulations at once):
