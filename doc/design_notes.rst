@@ -754,8 +754,8 @@ make check took 240 CPU-minutes on the drawn core
    kept elsewhere: ngspice's .noise does not run with it ('Noise simulation is not (yet) supported
    with option KLU'), which rules it out for the options of the converter's and the comparator's
    configurations; in the cdac's configuration it was about 20 % faster but moved the tap steps of
-   the review's vrefn run by up to 0.0015 LSB; and the model's sampler, settle and array decks
-   gained 0 to 3 s each. A core utilisation of 30 % in place of 40 % for the controller's flow saved
+   the review's vrefn run by up to 0.0015 LSB; and the model's settle and array decks gained 1.4
+   and 3.2 s at tt and its sampler deck none (17.8 s against 17.1 s). A core utilisation of 30 % in place of 40 % for the controller's flow saved
    55 s of its 532 s of CPU and was not kept either, since it would change the routed controller
    for little. In the CI run of commit 7b9b850 make check took 1994 s and 154 CPU-minutes, with the
    same figures again and two offset records rerun, and in that of commit 1b8b05b (only docs, the
