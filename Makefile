@@ -41,10 +41,7 @@ test: all
 CELL_CONFIGS := $(filter-out signoff/urbsar.toml,$(CONFIGS))
 URBSAR_CORES := $(shell n=$$(nproc); if [ $$n -ge 8 ]; then echo $$((n * 3 / 4)); else echo $$n; fi)
 
-# The levels and model benches share their block runs at each corner through build/blocks
-# (urbsar/blocks.py), which starts empty for each sign-off run.
 signoff: all
-	@rm -rf build/blocks
 	@mkdir -p build/logs
 	@( for config in $(CELL_CONFIGS); do \
 	    name=$$(basename $$config .toml); \

@@ -1,7 +1,5 @@
 """Block simulations for the error model at one corner"""
 
-import fcntl
-import hashlib
 import json
 import math
 import re
@@ -18,7 +16,6 @@ from .waves import WaveError, crossings, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
-SHARED = ROOT / "build" / "blocks"
 LSB = 1.0 / 1024
 VCM = 0.5
 TCLK = 41.6667e-9
@@ -750,27 +747,35 @@ def vrefn_loads(log, codes=(16,)):
     return loads
 
 
-def reference_figures(runner, header, netlist, comparator, attenuation):
-    log = runner.run("reference", fill("reference.sp", header=header, netlist=netlist, root=ROOT), ["reference_noise.dat"])
+def reference_figures(runner, header, netlist, comparator=None, attenuation=None):
+    """Return the string's taps and the load on vrefn, and with comparator the reference node's noise."""
+    noise = comparator is not None
+    log = runner.run("reference", fill("reference.sp", header=header, netlist=netlist, root=ROOT, noise_run=int(noise)),
+                     ["reference_noise.dat"] if noise else [])
     total, units, fractions = string_resistance(printed_values(log))
     loads = vrefn_loads(log)
-
-    # top-plate noise through the comparator's response
-    frequency, (density,) = noise_table(runner, "reference_noise", ["onoise_spectrum"])
-    preamp_frequency, gain, window = comparator
-    response = (np.interp(frequency, preamp_frequency, gain) / gain[0]) ** 2 * window_weight(frequency, window)
-    top = integrated_rms(frequency, density, response)
-    return {
+    figures = {
         "r_total_ohm": total,
         "r_unit_ohm": float(np.mean(units)),
         "r_unit_range_ohm": [float(units.min()), float(units.max())],
         "tap_fraction": [float(value) for value in fractions],
         "c_vrefn_f": loads[16][0],
         "r_vrefn_ohm": loads[16][1],
+    }
+    if not noise:
+        return figures
+
+    # top-plate noise through the comparator's response
+    frequency, (density,) = noise_table(runner, "reference_noise", ["onoise_spectrum"])
+    preamp_frequency, gain, window = comparator
+    response = (np.interp(frequency, preamp_frequency, gain) / gain[0]) ** 2 * window_weight(frequency, window)
+    top = integrated_rms(frequency, density, response)
+    figures.update({
         "reference_top_uv_rms": top * 1e6,
         "reference_input_uv_rms": top / attenuation * 1e6,
         "reference_unfiltered_top_uv_rms": integrated_rms(frequency, density) * 1e6,
-    }
+    })
+    return figures
 
 
 # array
@@ -800,86 +805,39 @@ def array_figures(runner, header, netlist):
 
 # all blocks
 
-def run_blocks(header, netlist, workdir, corner, vdd, temp):
+def run_blocks(header, netlist, workdir, corner, vdd, temp, static=False):
     """Run the block simulations at one corner and return their figures, also written to blocks.json.
 
     Scalars and lists are in SI units unless the name says otherwise. The error model reads
     sampler_vin_v, sampler_ron_ohm, c_sample_f, msb_error_lsb, msb_step_v, lsb_error_lsb,
     lsb_step_v, comparator_uv_rms, attenuation, trim_step_mv, trim_range_low_mv,
-    trim_range_high_mv and c_vrefn_f, and the other figures show where they come from. Any
-    failed run or unreadable result raises BlockError.
+    trim_range_high_mv and c_vrefn_f, and the other figures show where they come from. With
+    static, only the runs of the model's noise-free transfer are made (settling, trim, string
+    and array), without the sampler's tracking runs and the .noise decks. Any failed run or
+    unreadable result raises BlockError.
     """
     header, netlist, workdir = str(Path(header).resolve()), str(Path(netlist).resolve()), Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     runner = Runner(workdir)
     figures = {"corner": corner, "vdd": float(vdd), "temp": float(temp)}
 
-    figures.update(sampler_figures(runner, header, netlist, float(temp)))
+    if not static:
+        figures.update(sampler_figures(runner, header, netlist, float(temp)))
     figures.update(settle_figures(runner, header, netlist))
     trim, trim_table, windows, clocks = trim_figures(runner, header, netlist, float(vdd))
     figures.update(trim)
-    noise, comparator = noise_figures(runner, header, netlist, trim_table, windows, clocks, figures["attenuation"])
-    figures.update(noise)
-    figures.update(reference_figures(runner, header, netlist, comparator, figures["attenuation"]))
+    if static:
+        figures.update(reference_figures(runner, header, netlist))
+    else:
+        noise, comparator = noise_figures(runner, header, netlist, trim_table, windows, clocks, figures["attenuation"])
+        figures.update(noise)
+        figures.update(reference_figures(runner, header, netlist, comparator, figures["attenuation"]))
     figures.update(array_figures(runner, header, netlist))
 
     figures["cpu_s"] = dict(runner.cpu)
     figures["cpu_total_s"] = round(sum(runner.cpu.values()), 2)
     (workdir / "blocks.json").write_text(json.dumps(figures, indent=1) + "\n")
     return figures
-
-
-def included_files(text):
-    """Return the paths that the .include and .lib lines of a SPICE text name."""
-    return [Path(match.group(1)) for match in re.finditer(r"(?im)^\.(?:include|lib)\s+(\S+)", text)]
-
-
-def inputs_digest(header, netlist, corner, vdd, temp):
-    """Return a digest of what the block runs at one corner read.
-
-    That is the corner, the header and the cells with the files that they include, left out
-    their comment lines (signoff names the bench in one), and the project's decks, circuits and
-    code.
-    """
-    digest = hashlib.sha256(f"{corner} {float(vdd)!r} {float(temp)!r}".encode())
-    for path in (Path(header), Path(netlist)):
-        text = path.read_text(errors="replace")
-        lines = [line for line in text.splitlines() if not line.startswith("*")]
-        digest.update("\n".join(lines).encode())
-        for included in included_files(text):
-            digest.update(included.read_bytes())
-    sources = sorted(list((ROOT / "circuits").glob("*.spice")) + list((ROOT / "benches").rglob("*.sp")) +
-                     list((ROOT / "benches").rglob("*.inc")) + list((ROOT / "urbsar").glob("*.py")))
-    for path in sources:
-        digest.update(str(path.relative_to(ROOT)).encode())
-        digest.update(path.read_bytes())
-    return digest.hexdigest()
-
-
-def shared_blocks(header, netlist, workdir, corner, vdd, temp, store=SHARED):
-    """Return the block figures at one corner, and run the blocks only where no bench has run them on the same inputs.
-
-    The levels and the model bench both need them at every corner. The first of the two to get
-    here runs them into its own folder and leaves their figures in store, under the digest of
-    their inputs; the other waits on a lock meanwhile and then reads them, with a note that names
-    the folder of the runs. make signoff empties store before a sign-off run.
-    """
-    key = inputs_digest(header, netlist, corner, vdd, temp)
-    store = Path(store)
-    store.mkdir(parents=True, exist_ok=True)
-    with open(store / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        done = store / f"{key}.json"
-        if done.is_file():
-            record = json.loads(done.read_text())
-            print(f"note: the block figures at {corner} come from the runs in {record['folder']}, on the same "
-                  f"models, cells, decks and code (inputs digest {key[:12]})", flush=True)
-            Path(workdir).mkdir(parents=True, exist_ok=True)
-            (Path(workdir) / "blocks.json").write_text(json.dumps(record["figures"], indent=1) + "\n")
-            return record["figures"]
-        figures = json.loads(json.dumps(run_blocks(header, netlist, workdir, corner, vdd, temp)))
-        done.write_text(json.dumps({"folder": str(Path(workdir).resolve()), "figures": figures}) + "\n")
-        return figures
 
 
 def printed_lines(figures, prefix=PREFIX):

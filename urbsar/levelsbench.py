@@ -10,7 +10,7 @@ import numpy as np
 
 from . import model
 from .benchenv import SetupError, bench_environment
-from .blocks import BlockError, shared_blocks
+from .blocks import BlockError, run_blocks
 from .codes import cal_cycles, conversion_errors, worst_error
 from .powerbench import BenchError, simulate_or_rerun, testbench_core
 from .waves import WaveError, column, crossings, value_at
@@ -19,6 +19,7 @@ ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "levels.sp"
 VREF = 1.0
 EXPECT = 8
+FIRST_INPUT_V = 0.997559
 TRIM_BITS = 7
 
 
@@ -38,6 +39,15 @@ def found_trim(table, vdd):
     instant = done[0] + 20e-9
     bits = [int(value_at(time, column(table, f"trim{bit}"), instant) > vdd / 2) for bit in range(TRIM_BITS)]
     return sum(bit << index for index, bit in enumerate(bits))
+
+
+def first_after_calibration(rows, expected=FIRST_INPUT_V):
+    """Refuse a record whose first code after calibration is not of the input near full scale.
+
+    That input is the one that a bootstrap capacitor left empty by the calibration cannot pass.
+    """
+    if abs(rows[0][1] - expected) > 1e-3:
+        raise WaveError(f"the first conversion after calibration takes {rows[0][1]:.6f} V, not {expected} V")
 
 
 def main(argv=None):
@@ -60,11 +70,12 @@ def main(argv=None):
         cycles = cal_cycles(table, vdd)
         if len(rows) < EXPECT:
             raise WaveError(f"{len(rows)} codes where {EXPECT} were expected")
+        first_after_calibration(rows)
         trim = found_trim(table, vdd)
 
         # the model's nominal transfer at this corner, with the transistors' trim
-        figures = shared_blocks(header, netlist, folder / "blocks", bench.corner, vdd, bench.temp)
-        blocks = model.Blocks.from_dict(figures)
+        figures = run_blocks(header, netlist, folder / "blocks", bench.corner, vdd, bench.temp, static=True)
+        blocks = model.Blocks.from_dict(figures, static=True)
         volts = np.array([row[1] for row in rows])
         predicted = model.agreement_codes(volts, blocks, trim)
     except (BenchError, WaveError, BlockError, model.ModelError) as problem:

@@ -32,16 +32,19 @@ DNL_LIMIT = 0.6
 INL_LIMIT = 1.5
 NOISE_LABEL = "the comparator noise is an estimate from .noise of the preamp and latch, not a transient noise run"
 
-# Figures that the block simulations must give, and how many values each holds (0: one number)
-BLOCK_FIGURES = {
-    "vdd": 0, "temp": 0,
-    "track_delay_vin_v": -1, "track_delay_s": -1, "track_offset_v": -1, "track_slope_v_per_s": 0,
-    "c_sample_f": 0, "attenuation": 0,
+# Figures that the block simulations must give, and how many values each holds (0: one number).
+# The static ones make the noise-free transfer; the dynamic ones add tracking and noise.
+STATIC_FIGURES = {
+    "vdd": 0, "temp": 0, "attenuation": 0,
     "msb_error_lsb": 0, "msb_step_v": 0, "lsb_error_lsb": 0, "lsb_step_v": 0,
-    "comparator_input_uv_rms": 0, "reference_input_uv_rms": 0,
     "trim_step_mv": 0, "trim_range_low_mv": 0, "trim_range_high_mv": 0, "trip_centre_mv": 0,
     "r_total_ohm": 0, "tap_fraction": TAPS + 1, "bit_share": C_BITS, "top_injection_mv": 0,
 }
+DYNAMIC_FIGURES = {
+    "track_delay_vin_v": -1, "track_delay_s": -1, "track_offset_v": -1, "track_slope_v_per_s": 0,
+    "c_sample_f": 0, "comparator_input_uv_rms": 0, "reference_input_uv_rms": 0,
+}
+BLOCK_FIGURES = {**STATIC_FIGURES, **DYNAMIC_FIGURES}
 TRIM_CENTRE = 64
 
 
@@ -59,18 +62,11 @@ class Blocks:
 
     vdd: float
     temp: float
-    track_delay_vin_v: np.ndarray
-    track_delay_s: np.ndarray
-    track_offset_v: np.ndarray
-    track_slope_v_per_s: float
-    c_sample_f: float
     attenuation: float
     msb_error_lsb: float
     msb_step_v: float
     lsb_error_lsb: float
     lsb_step_v: float
-    comparator_input_uv_rms: float
-    reference_input_uv_rms: float
     trim_step_mv: float
     trim_range_low_mv: float
     trim_range_high_mv: float
@@ -79,18 +75,27 @@ class Blocks:
     tap_fraction: np.ndarray
     bit_share: np.ndarray
     top_injection_mv: float
+    track_delay_vin_v: np.ndarray = None
+    track_delay_s: np.ndarray = None
+    track_offset_v: np.ndarray = None
+    track_slope_v_per_s: float = None
+    c_sample_f: float = None
+    comparator_input_uv_rms: float = None
+    reference_input_uv_rms: float = None
     corner: str = ""
 
     @classmethod
-    def from_dict(cls, figures):
+    def from_dict(cls, figures, static=False):
+        """Return the blocks of a corner; static takes only the figures of the noise-free transfer."""
         figures = dict(figures)
+        names = STATIC_FIGURES if static else BLOCK_FIGURES
         if "trip_centre_mv" not in figures and isinstance(figures.get("trip_mv"), dict):
             figures["trip_centre_mv"] = figures["trip_mv"].get(str(TRIM_CENTRE))
-        missing = [name for name in BLOCK_FIGURES if figures.get(name) is None]
+        missing = [name for name in names if figures.get(name) is None]
         if missing:
             raise ModelError(f"block figures missing: {', '.join(missing)}")
         values = {}
-        for name, count in BLOCK_FIGURES.items():
+        for name, count in names.items():
             raw = figures[name]
             try:
                 value = np.asarray(raw, dtype=float)
@@ -110,19 +115,31 @@ class Blocks:
         blocks.check()
         return blocks
 
+    @property
+    def dynamic(self):
+        """True when the blocks carry the sampler's tracking and the noise as well."""
+        return all(getattr(self, name) is not None for name in DYNAMIC_FIGURES)
+
+    def require_dynamic(self):
+        if not self.dynamic:
+            missing = [name for name in DYNAMIC_FIGURES if getattr(self, name) is None]
+            raise ModelError(f"block figures missing for tracking and noise: {', '.join(missing)}")
+
     def check(self):
-        levels = self.track_delay_vin_v
-        if levels.size < 2 or self.track_delay_s.shape != levels.shape or self.track_offset_v.shape != levels.shape:
-            raise ModelError("the sampler's tables need two or more input levels, one value for each")
-        if np.any(np.diff(levels) <= 0):
-            raise ModelError("the sampler's input levels must rise")
-        positive = ["c_sample_f", "msb_step_v", "lsb_step_v", "comparator_input_uv_rms", "reference_input_uv_rms",
-                    "trim_step_mv", "r_total_ohm", "track_slope_v_per_s"]
+        positive = ["msb_step_v", "lsb_step_v", "trim_step_mv", "r_total_ohm"]
+        if self.dynamic:
+            levels = self.track_delay_vin_v
+            if levels.size < 2 or self.track_delay_s.shape != levels.shape or \
+                    self.track_offset_v.shape != levels.shape:
+                raise ModelError("the sampler's tables need two or more input levels, one value for each")
+            if np.any(np.diff(levels) <= 0):
+                raise ModelError("the sampler's input levels must rise")
+            if np.any(self.track_delay_s < 0):
+                raise ModelError("block figure track_delay_s must not be negative")
+            positive += ["c_sample_f", "comparator_input_uv_rms", "reference_input_uv_rms", "track_slope_v_per_s"]
         for name in positive:
             if getattr(self, name) <= 0:
                 raise ModelError(f"block figure {name} must be positive")
-        if np.any(self.track_delay_s < 0):
-            raise ModelError("block figure track_delay_s must not be negative")
         if self.msb_error_lsb < 0 or self.lsb_error_lsb < 0:
             raise ModelError("settling errors are magnitudes and must not be negative")
         if not 0 < self.attenuation <= 1:
@@ -289,11 +306,13 @@ def convert(vin, draw, blocks, rng=None):
 
 def decision_sigma(blocks):
     """Return the input-referred noise of one decision: the comparator's estimate and the reference node's."""
+    blocks.require_dynamic()
     return 1e-6 * math.hypot(blocks.comparator_input_uv_rms, blocks.reference_input_uv_rms)
 
 
 def sampling_sigma(blocks):
     """Return the input-referred kT/C noise of the array, sampled when the top plate opens."""
+    blocks.require_dynamic()
     kt = BOLTZMANN * (blocks.temp + 273.15)
     return math.sqrt(kt / (blocks.c_sample_f * blocks.attenuation))
 
@@ -402,6 +421,7 @@ class Result:
 
 def run(blocks, mismatch, draws=DRAWS, seed=MISMATCH_SEED, noise_seed=NOISE_SEED, progress=None):
     """Return the linearity and SNDR of count mismatch draws at the blocks' corner."""
+    blocks.require_dynamic()
     converters = draw_converters(mismatch, blocks, draws, seed)
     held = held_tone(blocks)
     noise = np.random.default_rng(noise_seed)

@@ -7,7 +7,7 @@ import numpy as np
 
 from . import model
 from .benchenv import SetupError, bench_environment
-from .blocks import BlockError, printed_lines, shared_blocks
+from .blocks import BlockError, printed_lines, run_blocks
 from .waves import WaveError
 
 
@@ -20,7 +20,7 @@ def main(argv=None):
     folder, corner = bench.folder, bench.corner
     try:
         # block simulations at this corner
-        figures = shared_blocks(bench.header, bench.netlist, folder, corner, bench.vdd, bench.temp)
+        figures = run_blocks(bench.header, bench.netlist, folder, corner, bench.vdd, bench.temp)
         lines = printed_lines(figures)
         blocks = model.Blocks.from_dict(figures)
         mismatch = model.Mismatch.from_netlists()

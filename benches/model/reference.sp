@@ -53,6 +53,9 @@ iprobe 0 vrefn dc 0 ac 1
 * it one. Its admittance at 1 MHz is 1e-4 of the array's.
 rbleed top vcm 1g noisy=0
 
+* 1 runs the top plate's noise after the loads, 0 stops after them
+.csparam noise_run = @NOISE_RUN@
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -74,10 +77,12 @@ let c_vrefn = imag(admittance) / (2 * pi * 1e6)
 let r_vrefn = 1 / real(admittance)
 echo "vrefn_load 16 $&c_vrefn $&r_vrefn"
 
-* top-plate noise from the string, the mux and the switches
-noise v(top) vin dec 20 1k 100g
-setplot previous
-wrdata reference_noise.dat onoise_spectrum
+* top-plate noise from the string, the mux and the switches, for the noise model only
+if noise_run > 0
+  noise v(top) vin dec 20 1k 100g
+  setplot previous
+  wrdata reference_noise.dat onoise_spectrum
+end
 .endc
 
 .end

@@ -149,3 +149,17 @@ def test_agreement_codes_follow_the_trim_and_the_bench_reference():
     # a trim that cancels the top plate's injection leaves the codes where they were
     injected = blocks(trip_mv={"64": 0.0}, trim_step_mv=0.25, top_injection_mv=-1.0)
     assert list(model.agreement_codes(volts, injected, 60, reference_ohm=0.0)) == [2, 512, 1021]
+
+
+def test_static_blocks_give_the_agreement_codes_without_tracking_or_noise():
+    values = {name: value for name, value in figures(trim_step_mv=0.25).items() if name not in model.DYNAMIC_FIGURES}
+    static = model.Blocks.from_dict(values, static=True)
+    volts = np.array([0.0024414, 0.5, 0.9975586])
+    assert list(model.agreement_codes(volts, static, 68, reference_ohm=0.0)) == [3, 513, 1022]
+    with pytest.raises(model.ModelError, match="c_sample_f"):
+        model.run(static, model.Mismatch(0.004, 0.0025), draws=2)
+    with pytest.raises(model.ModelError, match="comparator_input_uv_rms"):
+        model.Blocks.from_dict(values)
+    del values["msb_error_lsb"]
+    with pytest.raises(model.ModelError, match="msb_error_lsb"):
+        model.Blocks.from_dict(values, static=True)
