@@ -5,21 +5,13 @@ import re
 import sys
 from collections import defaultdict
 
-import klayout.db as db
-
 # add this folder to sys.path, which klayout -r leaves out, to import the helpers
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from helpers import fail, number, read_subckts, snap
+from helpers import GAP, Drawing, Element, Row, fail, flat_netlist, mos_element, pcell_stripes, snap, terminals, tie
 
 NETLIST = globals().get("netlist", "circuits/cdac.spice")
 OUTPUT = globals().get("output", "build/layout/cdac.gds")
 TOP = "cdac"
-
-LAYERS = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
-          "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0),
-          "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0), "topvia1": (125, 0),
-          "tm1": (126, 0), "m3label": (30, 25), "m3pin": (30, 2), "m4label": (50, 25), "m4pin": (50, 2),
-          "tm1label": (126, 25), "tm1pin": (126, 2)}
 
 # Unit grid, bottom row first. Each bit's units are point-symmetric about the
 # centre, and bp0 and bp5 take the two central places that no pair can fill.
@@ -44,7 +36,6 @@ BUS_Y = {"bp4": 0.35, "bp3": 0.8, "bp2": 1.25, "bp1": 3.95, "bp0": 4.4, "bp5": 4
 LINE_WIDTH = 0.24
 
 # Switch rows, placement and routing grid
-GAP = 0.5
 WELL_GAP = 2.2
 TAP_EVERY = 12.0      # substrate and well ties, well inside LU.a and LU.b (20 um)
 TRACK_PITCH = 0.5
@@ -65,89 +56,6 @@ STRAP_STEP = 0.7      # source bar to strap to strap to source bar
 GROUP_GAP = 0.8       # between two bits' switch groups
 JOG_PITCH = 0.6       # Metal3 jogs from an exit to its group
 SLOT_CLEAR = 0.45     # bottom-plate slot to a gate line, both on Metal4
-
-
-# Netlist
-
-def flatten(subckts, name, nets, params, prefix, devices, bit=None):
-    local = dict(subckts[name]["params"], **params)
-    mapping = dict(zip(subckts[name]["pins"], nets))
-
-    def net(node):
-        return mapping.get(node, prefix + node)
-
-    def value(text):
-        text = text.strip("{}'")
-        return local.get(text, text)
-
-    for words in subckts[name]["body"]:
-        if words[0][0].lower() != "x":
-            fail(f"cannot draw element {words[0]} in {name}")
-        values = {k: value(v) for k, v in (w.split("=", 1) for w in words[1:] if "=" in w)}
-        plain = [w for w in words[1:] if "=" not in w]
-        if number(values.get("m", "1")) != 1:
-            fail(f"{prefix + words[0]} has m={values['m']}; draw repeated instances instead")
-        model, nodes = plain[-1], [net(node) for node in plain[:-1]]
-        group = bit
-        if group is None:
-            found = re.fullmatch(r"xbit(\d+)", words[0])
-            group = int(found[1]) if found else 5
-        if model in subckts:
-            flatten(subckts, model, nodes, values, prefix + words[0] + "_", devices, group)
-        elif model in ("sg13_lv_nmos", "sg13_lv_pmos"):
-            devices.append({"name": prefix + words[0], "model": model, "d": nodes[0], "g": nodes[1],
-                            "s": nodes[2], "b": nodes[3], "w": number(values["w"]) * 1e6,
-                            "l": number(values["l"]) * 1e6, "ng": int(values.get("ng", 1)), "bit": group})
-        elif model == "cap_cmim":
-            devices.append({"name": prefix + words[0], "model": model, "plus": nodes[0], "minus": nodes[1],
-                            "w": number(values["w"]) * 1e6, "l": number(values["l"]) * 1e6})
-        else:
-            fail(f"no drawing for model {model} of {prefix + words[0]}")
-
-
-# Layout helpers
-
-class Drawing:
-    def __init__(self):
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.layout.technology_name = "sg13g2"
-        self.top = self.layout.create_cell(TOP)
-        self.layers = {key: self.layout.layer(*spec) for key, spec in LAYERS.items()}
-        self.variants = {}
-
-    def box(self, layer, x1, y1, x2, y2):
-        self.top.shapes(self.layers[layer]).insert(
-            db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2))))
-
-    def via(self, layer, x, y):
-        self.box(layer, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-
-    def label(self, port, layer, x1, y1, x2, y2):
-        self.box(layer + "pin", x1, y1, x2, y2)
-        where = db.DTrans(db.DVector(snap((x1 + x2) / 2), snap((y1 + y2) / 2)))
-        self.top.shapes(self.layers[layer + "label"]).insert(db.DText(port, where))
-
-    def pcell(self, name, params):
-        key = (name, tuple(sorted(params.items())))
-        if key not in self.variants:
-            cell = self.layout.create_cell(name, "SG13_dev", params)
-            if cell is None:
-                fail(f"the kit's PCell {name} is not available (KLAYOUT_PATH?)")
-            self.variants[key] = cell
-        return self.variants[key]
-
-    def place(self, cell, x, y, mirrored=False):
-        trans = db.DTrans(db.DTrans.M0 if mirrored else db.DTrans.R0, db.DVector(x, y))
-        self.top.insert(db.DCellInstArray(cell.cell_index(), trans))
-
-    def boxes(self, cell, layer):
-        found, shapes = [], cell.begin_shapes_rec(self.layers[layer])
-        while not shapes.at_end():
-            if shapes.shape().is_box():
-                found.append(shapes.shape().dbox.transformed(shapes.dtrans()))
-            shapes.next()
-        return found
 
 
 # Capacitor array
@@ -265,85 +173,6 @@ def bridge(drawing, first, second):
 
 # Switch rows
 
-class Element:
-    """A device or tie in a row, drawn with its pins facing the row's channel (local y < 0)."""
-
-    def __init__(self, kind):
-        self.kind = kind
-        self.shapes, self.pins, self.cell = [], [], None
-        self.cells = []
-        self.left = self.right = self.top = self.height = self.x = 0.0
-        self.bottom = -0.31
-
-
-def mos_element(drawing, device):
-    params = {"w": f"{device['w']:g}u", "l": f"{device['l']:g}u", "ng": str(device["ng"])}
-    cell = drawing.pcell("nmos" if device["model"].endswith("nmos") else "pmos", params)
-    active = max(drawing.boxes(cell, "activ"), key=lambda b: b.area())
-    stripes = sorted({(b.left, b.right) for b in drawing.boxes(cell, "m1") if b.height() >= active.height() - 1e-6})
-    fingers = drawing.boxes(cell, "poly")
-    if len(stripes) != device["ng"] + 1 or abs(active.left) > 1e-6 or abs(active.bottom) > 1e-6:
-        fail(f"unexpected PCell geometry for {device['name']}")
-    element = Element("mos")
-    element.cell, height = cell, active.height()
-
-    # source and drain stripes, via to Metal2 at the channel end
-    for index, (left, right) in enumerate(stripes):
-        centre = (left + right) / 2
-        element.shapes += [("m1", centre - 0.145, -0.06, centre + 0.145, 0.29), ("via1", centre - 0.095, 0.05, centre + 0.095, 0.24)]
-        element.pins.append((device["s"] if index % 2 == 0 else device["d"], centre, 0.145))
-
-    # gate fingers joined on the far side, contacted beside the device
-    right = max(f.right for f in fingers)
-    element.shapes += [("poly", -0.52, height + 0.12, right, height + 0.42),
-                       ("cont", -0.45, height + 0.19, -0.29, height + 0.35),
-                       ("m1", -0.525, height + 0.115, -0.215, height + 0.425),
-                       ("via1", -0.465, height + 0.175, -0.275, height + 0.365)]
-    element.pins.append((device["g"], -0.37, height + 0.27))
-    element.left, element.right, element.top = -0.525, active.right + 0.18, height + 0.425
-    element.height = height
-    return element
-
-
-def tie_element(kind, net):
-    element = Element(kind)
-    element.shapes = [("activ", 0, 0, 0.4, 0.4), ("cont", 0.12, 0.12, 0.28, 0.28),
-                      ("m1", 0.045, 0.045, 0.355, 0.355), ("via1", 0.105, 0.105, 0.295, 0.295)]
-    if kind == "ptap":
-        element.shapes.append(("psd", -0.18, -0.18, 0.58, 0.58))
-    element.pins = [(net, 0.2, 0.2)]
-    element.left, element.right, element.top = -0.18, 0.58, 0.58
-    element.height = 0.4
-    return element
-
-
-class Row:
-    """Elements side by side; mirrored rows face their channel upwards."""
-
-    def __init__(self, name, mirrored):
-        self.name, self.channel, self.mirrored = name, name, mirrored
-        self.elements, self.wells, self.y = [], [], 0.0
-
-    def place(self, element, gap=GAP):
-        cursor = self.elements[-1].x + self.elements[-1].right + gap if self.elements else 0.0
-        element.x = snap(cursor - element.left)
-        self.elements.append(element)
-        return element
-
-    def end(self):
-        return self.elements[-1].x + self.elements[-1].right if self.elements else 0.0
-
-    def shift(self, dx):
-        for element in self.elements:
-            element.x = snap(element.x + dx)
-
-    def to_global(self, x, y):
-        return x, (self.y - y if self.mirrored else self.y + y)
-
-    def extent(self):
-        return min(e.bottom for e in self.elements), max(e.top for e in self.elements)
-
-
 def fill_row(drawing, row, devices):
     """Place devices in order, PMOS in wells of their bulk net, ties within TAP_EVERY."""
     well, last_ptap, last_ntap = None, None, None
@@ -355,28 +184,28 @@ def fill_row(drawing, row, devices):
             well = None
 
     for device in devices:
-        element = mos_element(drawing, device)
+        element = mos_element(drawing, device, stripe_bottom=-0.06)
         reach = row.end() + GAP - element.left + element.right
         if device["model"].endswith("pmos"):
             if well is None or device["b"] != well[0]:
                 close_well()
-                row.place(tie_element("ntap", device["b"]), WELL_GAP if row.wells else GAP)
+                row.place(tie("ntap", device["b"]), WELL_GAP if row.wells else GAP)
                 well, last_ntap = (device["b"], len(row.elements) - 1), row.end()
             elif reach - last_ntap > TAP_EVERY:
-                row.place(tie_element("ntap", device["b"]))
+                row.place(tie("ntap", device["b"]))
                 last_ntap = row.end()
         else:
             if well is not None:
                 close_well()
-                row.place(tie_element("ptap", "vss"), WELL_GAP)
+                row.place(tie("ptap", "vss"), WELL_GAP)
                 last_ptap = row.end()
             elif last_ptap is None or reach - last_ptap > TAP_EVERY:
-                row.place(tie_element("ptap", "vss"))
+                row.place(tie("ptap", "vss"))
                 last_ptap = row.end()
         row.place(element)
     close_well()
     if last_ptap is not None:
-        row.place(tie_element("ptap", "vss"))
+        row.place(tie("ptap", "vss"))
 
 
 # Order of the switch groups from the left, the largest last so that its long bar reaches an exit
@@ -389,15 +218,6 @@ LOGIC_ROWS = [[5, 0, 1], [2, 3], [4]]
 
 def is_switch(device):
     return any(re.fullmatch(r"bp\d", device[t]) for t in "ds")
-
-
-def stripes_of(drawing, cell, device):
-    active = max(drawing.boxes(cell, "activ"), key=lambda b: b.area())
-    stripes = sorted({(b.left, b.right) for b in drawing.boxes(cell, "m1") if b.height() >= active.height() - 1e-6})
-    fingers = drawing.boxes(cell, "poly")
-    if len(stripes) != device["ng"] + 1 or abs(active.left) > 1e-6 or abs(active.bottom) > 1e-6:
-        fail(f"unexpected PCell geometry for {device['name']}")
-    return active, [(a + b) / 2 for a, b in stripes], max(f.right for f in fingers)
 
 
 def switch_block(drawing, devices, ring_x):
@@ -426,7 +246,7 @@ def switch_block(drawing, devices, ring_x):
             params = {"w": f"{device['w']:g}u", "l": f"{device['l']:g}u", "ng": str(device["ng"])}
             cell = drawing.pcell("nmos" if key[0] == "n" else "pmos", params)
             cells[device["name"]] = cell
-            geometry[device["name"]] = stripes_of(drawing, cell, device)
+            geometry[device["name"]] = pcell_stripes(drawing, cell, device["name"], device["ng"])
     heights = {kind: {round(geometry[d["name"]][0].height(), 3) for g in by_bit.values()
                       for k, d in g.items() if k[0] == kind} for kind in "np"}
     if len(heights["n"]) != 1 or len(heights["p"]) != 1:
@@ -489,7 +309,7 @@ def switch_block(drawing, devices, ring_x):
             add("m1", x0 - 0.525, gy(-0.425), x0 - 0.215, gy(-0.115))
             via("via1", x0 - 0.37, gy(-0.27))
             if top:
-                block.pins.append((device["g"], x0 - 0.37, gy(-0.27)))
+                block.pins.append((device["g"], x0 - 0.37, gy(-0.27), "near"))
             else:
                 gate_lines.append((device["g"], x0 - 0.37, gy(-0.27)))
 
@@ -548,7 +368,7 @@ def switch_block(drawing, devices, ring_x):
         via("via3", line, foot)
         add("m3", line - 0.26, foot - 0.145, line + 0.26, foot + 0.145)
         via("via2", line, foot)
-        block.pins.append((net, line, foot))
+        block.pins.append((net, line, foot, "near"))
 
     # slot landings go on the PMOS bar once the exits are chosen
     block.lines = [line for _, line in lines]
@@ -581,10 +401,10 @@ def switch_block(drawing, devices, ring_x):
         x = snap(placed[bit][1] + GROUP_GAP / 2)
         if x < right - 0.3 and all(abs(x - t) >= 0.45 for t in taken):
             via("via1", x, sum(rail) / 2)
-            block.pins.append(("vss", x, sum(rail) / 2))
+            block.pins.append(("vss", x, sum(rail) / 2, "near"))
             taken.append(x)
     via("via1", left + 0.3, sum(tie_p) / 2)
-    block.pins.append(("vdd", left + 0.3, sum(tie_p) / 2))
+    block.pins.append(("vdd", left + 0.3, sum(tie_p) / 2, "near"))
 
     block.left, block.right = left - 0.5, right + 0.5
     block.bottom, block.top = rail[0] - 0.18, tie_p[1] + 0.31
@@ -641,18 +461,20 @@ def channel_lanes(pins, slots):
 
 
 def main():
-    subckts = read_subckts(NETLIST)
-    ports = subckts[TOP]["pins"]
+    ports, flat, _ = flat_netlist(NETLIST, TOP, ("sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim"))
     devices = []
-    flatten(subckts, TOP, ports, {}, "", devices)
+    for device in flat:
+        found = re.fullmatch(r"xbit(\d+)", device["path"][0])
+        bit = int(found[1]) if found else 5
+        if device["model"] == "cap_cmim":
+            devices.append(dict(device, plus=device["nets"][0], minus=device["nets"][1]))
+        else:
+            devices.append(dict(terminals(device), bit=bit))
     units = [d for d in devices if d["model"] == "cap_cmim"]
     transistors = [d for d in devices if d["model"] != "cap_cmim"]
     print(f"cdac: {len(units)} units and {len(transistors)} transistors from {NETLIST}")
-    for device in transistors:
-        if device["model"].endswith("nmos") and device["b"] != "vss":
-            fail(f"{device['name']} has its bulk on {device['b']}, which needs an isolated p-well")
 
-    drawing = Drawing()
+    drawing = Drawing(TOP)
     array = draw_array(drawing, units)
 
     # Switch block, then the logic rows centred under it
@@ -670,7 +492,7 @@ def main():
     pins = defaultdict(list)
     for row in rows:
         for element in row.elements:
-            for net, x, y in element.pins:
+            for net, x, y, _ in element.pins:
                 pins[row.channel].append((net, element.x + x, row, (element, y)))
     reach = defaultdict(set)
     for channel, found in pins.items():
@@ -765,21 +587,7 @@ def main():
 
     # Draw rows
     for row in rows:
-        for element in row.elements:
-            for layer, x1, y1, x2, y2 in element.shapes:
-                gx1, gy1 = row.to_global(element.x + x1, y1)
-                gx2, gy2 = row.to_global(element.x + x2, y2)
-                drawing.box(layer, gx1, gy1, gx2, gy2)
-            if element.cell is not None:
-                drawing.place(element.cell, element.x, row.y, row.mirrored)
-            for cell, dx, dy, mirrored in element.cells:
-                drawing.place(cell, element.x + dx, row.y + dy, mirrored)
-        for first, past in row.wells:
-            members = row.elements[first:past]
-            x1 = members[0].x - 0.31
-            x2 = max(e.x + (e.right - 0.18 if e.kind == "mos" else 0.4) for e in members) + 0.31
-            top = max(e.height for e in members) + 0.31
-            drawing.box("nwell", *row.to_global(x1, -0.31), *row.to_global(x2, top))
+        row.draw(drawing)
 
     # Stubs in Metal2 from each pin to its track
     for channel in order:
@@ -852,8 +660,7 @@ def main():
         y, width = track_y[channel, port]
         drawing.label(port, "m3", left, y - width / 2, right, y + width / 2)
 
-    box = drawing.top.dbbox()
-    drawing.layout.write(OUTPUT)
+    box = drawing.write(OUTPUT)
     print(f"cdac: wrote {OUTPUT}, {box.width():.1f} x {box.height():.1f} um = {box.area():.0f} um2")
 
 

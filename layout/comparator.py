@@ -9,19 +9,14 @@ import klayout.db as db
 
 # add this folder to sys.path, which klayout -r leaves out, to import the helpers
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from helpers import fail, number, read_subckts, snap
+from helpers import GAP, Drawing, Element, Row, fail, flat_netlist, mos, resistor, snap, tie
 
 PREAMP_NETLIST = globals().get("preamp_netlist", "circuits/preamp.spice")
 LATCH_NETLIST = globals().get("latch_netlist", "circuits/latch.spice")
 FOLDER = globals().get("folder", "build/layout")
 
-LAYERS = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
-          "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0),
-          "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0), "topvia1": (125, 0),
-          "topmetal1": (126, 0), "m3label": (30, 25), "m3pin": (30, 2)}
 
 # Placement and routing grid, um
-GAP = 0.5             # between elements in a row
 PAIR_GAP = 2.0        # between an NMOS and a PMOS row back to back
 TAP_PITCH = 10.0      # substrate and well ties, well inside LU.b (20 um)
 TRACK_PITCH = 0.5
@@ -29,7 +24,6 @@ TRACK_WIDTH = 0.24
 TRACK_END = 0.3
 CLEAR = 0.5           # between a row and the nearest track of its channel
 SLOT_PITCH = 0.6
-GATE_Y = 0.23         # gate contacts this far beyond the active
 MAX_FINGER = 2.4      # logic devices wider than this are folded
 UNIT_SPACE = 0.5      # between rppd units' SalBlock (Sal.b 0.42)
 GUARDED = {"da", "db"}   # integrating nodes: their verticals keep the slots beside them free
@@ -41,148 +35,14 @@ MIRROR.update({f"t{bit}": f"tb{bit}" for bit in range(7)})
 
 # Netlist
 
-def flatten(subckts, name, nets, params, prefix, devices):
-    local = dict(subckts[name]["params"], **params)
-    mapping = dict(zip(subckts[name]["pins"], nets))
-    for words in subckts[name]["body"]:
-        if words[0][0].lower() != "x":
-            fail(f"{prefix + words[0]} in {name} is an ideal element, which LVS refuses")
-        values = {k: local.get(v.strip("{}'"), v) for k, v in (w.split("=", 1) for w in words[1:] if "=" in w)}
-        plain = [w for w in words[1:] if "=" not in w]
-        if number(values.get("m", "1")) != 1:
-            fail(f"{prefix + words[0]} has m={values['m']}; draw repeated instances instead")
-        model, nodes = plain[-1], [mapping.get(node, prefix + node) for node in plain[:-1]]
-        device = {"name": prefix + words[0], "model": model, "nets": nodes}
-        device.update({key: number(value) * 1e6 for key, value in values.items() if key in ("w", "l")})
-        device["ng"] = int(values.get("ng", 1))
-        if model in subckts:
-            flatten(subckts, model, nodes, values, prefix + words[0] + "_", devices)
-        elif model in ("sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim"):
-            devices[device["name"]] = device
-        else:
-            fail(f"no drawing for model {model} of {device['name']}")
-
-
 def netlist(path, top):
-    subckts = read_subckts(path)
-    if top not in subckts:
-        fail(f"{path} has no subcircuit {top}")
-    devices = {}
-    flatten(subckts, top, subckts[top]["pins"], {}, "", devices)
-    for device in devices.values():
-        bulk = device["nets"][3] if device["model"].endswith("nmos") else None
-        if bulk not in (None, "vss"):
-            fail(f"{device['name']} has its bulk on {bulk}, which needs an isolated p-well")
+    ports, found, _ = flat_netlist(path, top, ("sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim"))
+    devices = {device["name"]: device for device in found}
     print(f"comparator: {top}: {len(devices)} devices from {path}")
-    return subckts[top]["pins"], devices
+    return ports, devices
 
 
 # Elements
-
-class Drawing:
-    def __init__(self, name):
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.layout.technology_name = "sg13g2"
-        self.top = self.layout.create_cell(name)
-        self.layers = {key: self.layout.layer(*spec) for key, spec in LAYERS.items()}
-        self.variants = {}
-
-    def box(self, layer, x1, y1, x2, y2):
-        self.top.shapes(self.layers[layer]).insert(
-            db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2))))
-
-    def pcell(self, name, params):
-        key = (name, tuple(sorted(params.items())))
-        if key not in self.variants:
-            cell = self.layout.create_cell(name, "SG13_dev", params)
-            if cell is None:
-                fail(f"the kit's PCell {name} is not available (KLAYOUT_PATH?)")
-            self.variants[key] = cell
-        return self.variants[key]
-
-    def boxes(self, cell, layer):
-        found, shapes = [], cell.begin_shapes_rec(self.layers[layer])
-        while not shapes.at_end():
-            if shapes.shape().is_box():
-                found.append(shapes.shape().dbox.transformed(shapes.dtrans()))
-            shapes.next()
-        return found
-
-
-class Element:
-    """Shapes, PCell instances and pins in local um; the near side (y < 0) faces the channel."""
-
-    def __init__(self, name):
-        self.name = name
-        self.shapes, self.pins, self.cells = [], [], []
-        self.left, self.right, self.bottom, self.top = 0.0, 0.0, -0.31, 0.0
-
-    def add(self, other, dx):
-        self.shapes += [(layer, x1 + dx, y1, x2 + dx, y2) for layer, x1, y1, x2, y2 in other.shapes]
-        self.pins += [(net, x + dx, y, side) for net, x, y, side in other.pins]
-        self.cells += [(cell, x + dx) for cell, x in other.cells]
-        self.right = max(self.right, other.right + dx)
-        self.left = min(self.left, other.left + dx)
-        self.bottom, self.top = min(self.bottom, other.bottom), max(self.top, other.top)
-
-
-def via_pin(element, net, x, y, side="near"):
-    element.shapes += [("m1", x - 0.155, y - 0.155, x + 0.155, y + 0.155),
-                       ("via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)]
-    element.pins.append((net, x, y, side))
-
-
-def mos(drawing, name, model, width, length, fingers, stripes, gates, joined=False, gate_pin=True, gate_side="near"):
-    """One PCell device; gates is one net (fingers joined on the far side) or one net per finger, whose
-    contacts go to the channel on gate_side."""
-    cell = drawing.pcell("nmos" if model.endswith("nmos") else "pmos",
-                         {"w": f"{width:.4g}u", "l": f"{length:.4g}u", "ng": str(fingers)})
-    active = db.DBox()
-    for piece in drawing.boxes(cell, "activ"):
-        active += piece
-    height = active.height()
-    columns = sorted({(b.left, b.right) for b in drawing.boxes(cell, "m1") if b.height() >= 0.8 * height})
-    polys = sorted({(b.left, b.right) for b in drawing.boxes(cell, "poly")})
-    if len(columns) != fingers + 1 or len(polys) != fingers or len(stripes) != fingers + 1 \
-            or abs(active.left) > 1e-6 or abs(active.bottom) > 1e-6:
-        fail(f"unexpected PCell geometry for {name}")
-    element = Element(name)
-    element.cells.append((cell, 0.0))
-    centres = [(left + right) / 2 for left, right in columns]
-
-    # source and drain stripes, each with a via at the channel end, or joined in Metal1
-    if joined:
-        for centre in centres:
-            element.shapes.append(("m1", centre - 0.08, -0.40, centre + 0.08, 0.1))
-        element.shapes.append(("m1", centres[0] - 0.08, -0.40, centres[-1] + 0.08, -0.22))
-        via_pin(element, stripes[0], centres[0], 0.145)
-        element.bottom = -0.40
-    else:
-        for net, centre in zip(stripes, centres):
-            via_pin(element, net, centre, 0.145)
-
-    # gate contacts on the far side
-    contact_y = height + GATE_Y
-    if isinstance(gates, str):
-        element.shapes.append(("poly", -0.52, height + 0.07, polys[-1][1], height + 0.39))
-        if gate_pin:
-            element.shapes.append(("cont", -0.45, contact_y - 0.08, -0.29, contact_y + 0.08))
-            via_pin(element, gates, -0.37, contact_y)
-        element.left = -0.525
-    else:
-        if len(gates) != fingers or polys[0][1] - polys[0][0] < 0.3:
-            fail(f"{name}: one gate contact per finger needs fingers of at least 0.3 um")
-        for net, (left, right) in zip(gates, polys):
-            centre = (left + right) / 2
-            element.shapes += [("poly", left, height, right, height + 0.39),
-                               ("cont", centre - 0.08, contact_y - 0.08, centre + 0.08, contact_y + 0.08)]
-            via_pin(element, net, centre, contact_y, gate_side)
-        element.left = -0.18
-    element.right, element.top = active.right + 0.18, height + 0.39
-    element.height = height
-    return element
-
 
 def transistor(drawing, device, fingers=None, joined=False, gate_pin=True):
     """A schematic device as one PCell, folded to MAX_FINGER unless its fingers are given."""
@@ -193,36 +53,12 @@ def transistor(drawing, device, fingers=None, joined=False, gate_pin=True):
                joined, gate_pin)
 
 
-def tie(kind, net="vss"):
-    element = Element(kind)
-    element.shapes = [("activ", 0, 0, 0.4, 0.4), ("cont", 0.12, 0.12, 0.28, 0.28)]
-    via_pin(element, net, 0.2, 0.2)
-    if kind == "ptap":
-        element.shapes.append(("psd", -0.18, -0.18, 0.58, 0.58))
-    element.left, element.right, element.top = -0.18, 0.58, 0.58
-    element.height = 0.4
-    return element
-
-
-def resistor(drawing, name, width, length, low, high):
-    cell = drawing.pcell("rppd", {"w": f"{width:.4g}u", "l": f"{length:.4g}u"})
-    heads = sorted(drawing.boxes(cell, "m1"), key=lambda b: b.bottom)
-    element = Element(name)
-    element.cells.append((cell, 0.0))
-    via_pin(element, low, heads[0].center().x, heads[0].center().y, "near")
-    via_pin(element, high, heads[-1].center().x, heads[-1].center().y, "far")
-    element.left, element.right = -0.2, width + 0.2
-    element.bottom, element.top = heads[0].bottom - 0.18, heads[-1].top + 0.18
-    element.height = heads[-1].top
-    return element
-
-
 def mim(drawing, name, width, length, top_net, bottom_net):
     """cap_cmim with both plates brought to Metal2 pins on the near side."""
     cell = drawing.pcell("cmim", {"w": f"{width:.4g}u", "l": f"{length:.4g}u"})
     plate = drawing.boxes(cell, "m5")[0]
     element = Element(name)
-    element.cells.append((cell, 0.0))
+    element.cells.append((cell, 0.0, 0.0, False))
 
     def stack(x, y, net, top):
         for layer, half in (("m2", 0.2), ("via2", 0.095), ("m3", 0.2), ("via3", 0.095), ("m4", 0.2),
@@ -237,7 +73,7 @@ def mim(drawing, name, width, length, top_net, bottom_net):
     stack(plate.left + 0.4, plate.bottom + 0.3, bottom_net, False)
     island_y = plate.bottom - 0.5 - 0.31
     stack(length + 0.06 - 0.82, island_y, top_net, True)
-    element.shapes.append(("topmetal1", length + 0.06 - 1.64, island_y - 0.7, length + 0.06, 0.0))
+    element.shapes.append(("tm1", length + 0.06 - 1.64, island_y - 0.7, length + 0.06, 0.0))
     element.left, element.right = plate.left, plate.right
     element.bottom, element.top = island_y - 0.7, plate.top
     element.height = plate.top
@@ -261,45 +97,6 @@ def varactor_strip(drawing, name, segments, gate, contact):
 
 # Rows, channels and wires
 
-class Row:
-    def __init__(self, name, channels, mirrored, well=False):
-        self.name, self.channels, self.mirrored, self.well = name, channels, mirrored, well
-        self.placed, self.y = [], 0.0
-
-    def put(self, element, x, flip=False):
-        self.placed.append((element, snap(x), flip))
-        return element
-
-    def pack(self, elements, start, direction=1, flip=False):
-        """Place elements one after another from start, rightwards or leftwards; return the far end."""
-        cursor = start
-        for element in elements:
-            left, right = (-element.right, -element.left) if flip else (element.left, element.right)
-            x = cursor - left if direction > 0 else cursor - right
-            self.put(element, x, flip)
-            cursor = x + right + GAP if direction > 0 else x + left - GAP
-        return cursor
-
-    def shift(self, dx):
-        self.placed = [(element, snap(x + dx), flip) for element, x, flip in self.placed]
-
-    def to_global(self, element_x, flip, x, y):
-        return element_x + (-x if flip else x), self.y + (-y if self.mirrored else y)
-
-    def span(self):
-        ys = [y for element, _, _ in self.placed for y in (element.bottom, element.top)]
-        low, high = min(ys), max(ys)
-        return (self.y - high, self.y - low) if self.mirrored else (self.y + low, self.y + high)
-
-    def side(self, local):
-        """The channel a pin on the near or far side goes to."""
-        facing = ("below" if local == "near" else "above") if not self.mirrored else \
-                 ("above" if local == "near" else "below")
-        if facing not in self.channels:
-            fail(f"row {self.name} has no channel {facing}")
-        return self.channels[facing]
-
-
 def route(drawing, rows, stack, ports, forced=None, keep_out=()):
     """Lay the rows and channels from the top, then draw stubs, tracks and verticals."""
     forced = dict(forced or {})
@@ -307,9 +104,9 @@ def route(drawing, rows, stack, ports, forced=None, keep_out=()):
     # pins by channel
     pins = defaultdict(list)
     for row in rows:
-        for element, x, flip in row.placed:
+        for element in row.elements:
             for net, px, py, side in element.pins:
-                pins[row.side(side)].append((net, row.to_global(x, flip, px, 0)[0], row, element, x, flip, py))
+                pins[row.side(side)].append((net, row.point(element, px, 0)[0], row, element, py))
     channels = [item for kind, item in stack if kind == "channel"]
     index = {name: k for k, name in enumerate(channels)}
     reach = defaultdict(set)
@@ -318,8 +115,8 @@ def route(drawing, rows, stack, ports, forced=None, keep_out=()):
             fail(f"channel {channel} is not in the stack")
         for pin in found:
             reach[pin[0]].add(index[channel])
-    low = min(x - e.right if f else x + e.left for r in rows for e, x, f in r.placed)
-    high = max(x - e.left if f else x + e.right for r in rows for e, x, f in r.placed)
+    low = min(e.x - e.right if e.flip else e.x + e.left for r in rows for e in r.elements)
+    high = max(e.x - e.left if e.flip else e.x + e.right for r in rows for e in r.elements)
 
     # verticals in Metal4, forced ones first, then analog pairs mirrored about the axis
     slots, taken = {}, defaultdict(list)
@@ -378,7 +175,7 @@ def route(drawing, rows, stack, ports, forced=None, keep_out=()):
             row, gap = item
             if gap == "shared":
                 # back to back on one gate bar: far sides coincide
-                bar = max(element.height for element, _, _ in row.placed if element.name.startswith("strip"))
+                bar = max(element.height for element in row.elements if element.name.startswith("strip"))
                 row.y = snap(previous.y - 2 * bar - 0.46)
             else:
                 row.y = 0.0
@@ -387,20 +184,7 @@ def route(drawing, rows, stack, ports, forced=None, keep_out=()):
 
     # rows
     for row in rows:
-        for element, x, flip in row.placed:
-            for layer, x1, y1, x2, y2 in element.shapes:
-                drawing.box(layer, *row.to_global(x, flip, x1, y1), *row.to_global(x, flip, x2, y2))
-            for cell, dx in element.cells:
-                code = {(False, False): db.DTrans.R0, (True, False): db.DTrans.M90,
-                        (False, True): db.DTrans.M0, (True, True): db.DTrans.R180}[flip, row.mirrored]
-                origin = row.to_global(x, flip, dx, 0)
-                drawing.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(code, db.DVector(*origin))))
-        if row.well:
-            xs = [row.to_global(x, flip, px, 0)[0] for element, x, flip in row.placed
-                  for px in (element.left + 0.18, element.right - 0.18)]
-            tall = max(element.height for element, _, _ in row.placed)
-            drawing.box("nwell", min(xs) - 0.31, row.to_global(0, False, 0, -0.31)[1],
-                        max(xs) + 0.31, row.to_global(0, False, 0, tall + 0.31)[1])
+        row.draw(drawing)
 
     # stubs in Metal2, tracks in Metal3, verticals in Metal4, each kept by net for the check below
     wires = defaultdict(list)
@@ -410,8 +194,8 @@ def route(drawing, rows, stack, ports, forced=None, keep_out=()):
         wires[layer].append((db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)), net))
 
     for channel in channels:
-        for net, x, row, element, ex, flip, py in pins[channel]:
-            y_pin, y_track = row.to_global(ex, flip, 0, py)[1], track_y[channel, net]
+        for net, x, row, element, py in pins[channel]:
+            y_pin, y_track = row.point(element, 0, py)[1], track_y[channel, net]
             wire("m2", net, x - 0.1, min(y_pin, y_track) - 0.145, x + 0.1, max(y_pin, y_track) + 0.145)
             drawing.box("via2", x - 0.095, y_track - 0.095, x + 0.095, y_track + 0.095)
     for channel in channels:
@@ -440,8 +224,7 @@ def route(drawing, rows, stack, ports, forced=None, keep_out=()):
             fail(f"port {port} has no wire")
         channel, (left, right, _) = found[0]
         y = track_y[channel, port]
-        drawing.top.shapes(drawing.layers["m3label"]).insert(db.DText(port, db.DTrans(db.DVector(snap((left + right) / 2), y))))
-        drawing.box("m3pin", left, y - TRACK_WIDTH / 2, right, y + TRACK_WIDTH / 2)
+        drawing.label(port, "m3", left, y - TRACK_WIDTH / 2, right, y + TRACK_WIDTH / 2)
     for channel in channels:
         print(f"comparator: {drawing.top.name}: channel {channel}: {len(tracks[channel])} tracks")
     print(f"comparator: {drawing.top.name}: {len(slots)} verticals")
@@ -455,8 +238,7 @@ def check_all_drawn(devices, drawn):
 
 
 def write(drawing, path):
-    box = drawing.top.dbbox()
-    drawing.layout.write(path)
+    box = drawing.write(path)
     print(f"comparator: wrote {path}, {box.width():.1f} x {box.height():.1f} um")
 
 
@@ -486,7 +268,7 @@ def preamp():
     tail_device = transistor(drawing, devices["xmt"], fingers=devices["xmt"]["ng"])
     diode = transistor(drawing, devices["xmd"], fingers=1)
     drawn += ["xmt", "xmd"]
-    bottom = Row("pair", {"above": "pair", "below": "gates"}, mirrored=True)
+    bottom = Row("pair", channels={"above": "pair", "below": "gates"}, mirrored=True)
     end = bottom.pack([tie("ptap"), pair, tie("ptap"), tail_device, tie("ptap"), diode, tie("ptap")], 0.0)
 
     # loads: four series units each, A B B A A B B A between shorted dummies
@@ -503,9 +285,9 @@ def preamp():
     width, length = sizes.pop()
     order = ["xrn", "xrp", "xrp", "xrn", "xrn", "xrp", "xrp", "xrn"]
     count = defaultdict(int)
-    loads = Row("loads", {"above": "top", "below": "bottom"}, mirrored=False)
+    loads = Row("loads", channels={"above": "top", "below": "bottom"}, mirrored=False)
     pitch = snap(width + 0.4 + UNIT_SPACE)
-    pair_x = next(x for element, x, _ in bottom.placed if element is pair)
+    pair_x = pair.x
     start = pair_x + (pair.left + pair.right) / 2 - 4.5 * pitch
     loads.put(resistor(drawing, "dummy", width, length, "vss", "vss"), start)
     for position, prefix in enumerate(order, 1):
@@ -558,8 +340,8 @@ def latch():
         return cursor
 
     # strobe gate on the axis, the SR latch and the input inverters beside it
-    logic_p = Row("logic_p", {"above": "logic_p"}, mirrored=True, well=True)
-    logic_n = Row("logic_n", {"below": "logic_n"}, mirrored=False)
+    logic_p = Row("logic_p", channels={"above": "logic_p"}, mirrored=True, well=True)
+    logic_n = Row("logic_n", channels={"below": "logic_n"}, mirrored=False)
     before = columns(logic_n, logic_p, ["tie", "xiq", "xsr1", "xsr2", "tie"], 0.0)
     after = columns(logic_n, logic_p, [("xnev", "xpev")], before)
     columns(logic_n, logic_p, ["tie", "xnand", "xien2", "xien", "xiclk", "tie"], after)
@@ -568,8 +350,8 @@ def latch():
 
     # StrongARM, mirrored about x = 0: tail on the axis, then the input, cross-coupled and reset
     # devices, and the output inverters at the ends, which keeps xa and xb in the core's channels
-    core_p = Row("core_p", {"above": "core_p"}, mirrored=True, well=True)
-    core_n = Row("core_n", {"below": "core_n"}, mirrored=False)
+    core_p = Row("core_p", channels={"above": "core_p"}, mirrored=True, well=True)
+    core_n = Row("core_n", channels={"below": "core_n"}, mirrored=False)
     strobe = transistor(drawing, devices["xmt"], fingers=2)
     drawn.append("xmt")
     core_n.put(strobe, -(strobe.right - 0.18) / 2)
@@ -587,8 +369,8 @@ def latch():
     varactor_rows, strips = [], {}
     for number_in_plan, bits in enumerate(plan):
         upper = number_in_plan % 2 == 0
-        varactor_rows.append(Row(f"varactor{number_in_plan}",
-                                 {"above" if upper else "below": f"varactor{number_in_plan}"}, mirrored=upper))
+        channel = {"above" if upper else "below": f"varactor{number_in_plan}"}
+        varactor_rows.append(Row(f"varactor{number_in_plan}", channels=channel, mirrored=upper))
         for side, gate in (("b", "db"), ("a", "da")):
             segments = []
             for bit in bits:
@@ -611,8 +393,8 @@ def latch():
             row.pack([tie("ptap")], direction * end, direction, flip)
 
     # trim drivers: t from the left side's inverters, tb to the right side's
-    trim_n = Row("trim_n", {"above": "trim_n"}, mirrored=True)
-    trim_p = Row("trim_p", {"below": "trim_p"}, mirrored=False, well=True)
+    trim_n = Row("trim_n", channels={"above": "trim_n"}, mirrored=True)
+    trim_p = Row("trim_p", channels={"below": "trim_p"}, mirrored=False, well=True)
     columns(trim_n, trim_p, [f"xib{bit}" for bit in range(7)] + ["tie"], 0.9, 1)
     columns(trim_n, trim_p, [f"xit{bit}" for bit in range(7)] + ["tie"], -0.9, -1, flip=True)
     trim_n.put(tie("ptap"), -0.2)

@@ -5,22 +5,15 @@ import re
 import sys
 from collections import defaultdict
 
-import klayout.db as db
-
 # add this folder to sys.path, which klayout -r leaves out, to import the helpers
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from helpers import fail, number, read_subckts, snap
+from helpers import GAP, Drawing, Row, fail, flat_netlist, mos_element, snap, terminals, tie
 
 NETLIST = globals().get("netlist", "circuits/rdac.spice")
 OUTPUT = globals().get("output", "build/layout/rdac.gds")
 TOP = "rdac"
 
-LAYERS = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
-          "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0),
-          "via3": (49, 0), "m4": (50, 0), "m3label": (30, 25), "m3pin": (30, 2), "salblock": (28, 0)}
-
 # Placement and routing grid, um
-GAP = 0.5            # between device footprints in a row
 WELL_GAP = 2.2       # extra gap between n-wells on different nets (NW.b1 1.8)
 TAP_EVERY = 12.0     # substrate and well ties, well inside LU.a and LU.b (20 um)
 TRACK_PITCH = 0.5
@@ -31,161 +24,6 @@ ROW_GAP = 2.0
 SLOT_PITCH = 0.6
 BUSES = r"g[np]\d+|vrefn|vrefp"   # long analog tracks, kept a track apart from others
 UNIT_SPACE = 0.5     # between the rppd units' SalBlock (Sal.b 0.42)
-
-
-# Netlist
-
-def flatten(subckts, name, nets, params, prefix, devices, skipped):
-    local = dict(subckts[name]["params"], **params)
-    mapping = dict(zip(subckts[name]["pins"], nets))
-
-    def net(node):
-        return mapping.get(node, prefix + node)
-
-    def value(text):
-        text = text.strip("{}'")
-        return local.get(text, text) if text in local else text
-
-    for words in subckts[name]["body"]:
-        kind = words[0][0].lower()
-        if kind == "c":
-            skipped.append(prefix + words[0])
-            continue
-        if kind != "x":
-            fail(f"cannot draw element {words[0]} in {name}")
-        values = {k: value(v) for k, v in (w.split("=", 1) for w in words[1:] if "=" in w)}
-        plain = [w for w in words[1:] if "=" not in w]
-        if number(values.get("m", "1")) != 1:
-            fail(f"{prefix + words[0]} has m={values['m']}; draw repeated instances instead")
-        model, nodes = plain[-1], [net(node) for node in plain[:-1]]
-        if model in subckts:
-            flatten(subckts, model, nodes, values, prefix + words[0] + "_", devices, skipped)
-        elif model in ("sg13_lv_nmos", "sg13_lv_pmos"):
-            devices.append({"name": prefix + words[0], "model": model, "d": nodes[0], "g": nodes[1],
-                            "s": nodes[2], "b": nodes[3], "w": number(values["w"]) * 1e6,
-                            "l": number(values["l"]) * 1e6, "ng": int(values.get("ng", 1))})
-        elif model == "rppd":
-            devices.append({"name": prefix + words[0], "model": model, "a": nodes[0], "b": nodes[1],
-                            "bulk": nodes[2], "w": number(values["w"]) * 1e6, "l": number(values["l"]) * 1e6})
-        else:
-            fail(f"no drawing for model {model} of {prefix + words[0]}")
-
-
-# Layout helpers
-
-class Drawing:
-    def __init__(self):
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.layout.technology_name = "sg13g2"
-        self.top = self.layout.create_cell(TOP)
-        self.layers = {key: self.layout.layer(*spec) for key, spec in LAYERS.items()}
-        self.variants = {}
-
-    def box(self, layer, x1, y1, x2, y2):
-        self.top.shapes(self.layers[layer]).insert(
-            db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2))))
-
-    def pcell(self, name, params):
-        key = (name, tuple(sorted(params.items())))
-        if key not in self.variants:
-            cell = self.layout.create_cell(name, "SG13_dev", params)
-            if cell is None:
-                fail(f"the kit's PCell {name} is not available (KLAYOUT_PATH?)")
-            self.variants[key] = cell
-        return self.variants[key]
-
-    def boxes(self, cell, layer):
-        found, shapes = [], cell.begin_shapes_rec(self.layers[layer])
-        while not shapes.at_end():
-            if shapes.shape().is_box():
-                found.append(shapes.shape().dbox.transformed(shapes.dtrans()))
-            shapes.next()
-        return found
-
-
-class Element:
-    """A device or tie in a row, drawn with its pins facing the row's channel (local y < 0)."""
-
-    def __init__(self, kind):
-        self.kind = kind
-        self.shapes, self.pins, self.cell = [], [], None
-        self.left = self.right = self.top = self.height = self.x = 0.0
-        self.bottom = -0.31
-
-
-def mos_element(drawing, device):
-    params = {"w": f"{device['w']:g}u", "l": f"{device['l']:g}u", "ng": str(device["ng"])}
-    cell = drawing.pcell("nmos" if device["model"].endswith("nmos") else "pmos", params)
-    active = max(drawing.boxes(cell, "activ"), key=lambda b: b.area())
-    stripes = sorted({(b.left, b.right) for b in drawing.boxes(cell, "m1") if b.height() >= active.height() - 1e-6})
-    fingers = drawing.boxes(cell, "poly")
-    if len(stripes) != device["ng"] + 1 or abs(active.left) > 1e-6 or abs(active.bottom) > 1e-6:
-        fail(f"unexpected PCell geometry for {device['name']}")
-    element = Element("mos")
-    element.cell, height = cell, active.height()
-
-    # source and drain stripes, via to Metal2 at the channel end
-    for index, (left, right) in enumerate(stripes):
-        centre = (left + right) / 2
-        element.shapes += [("m1", centre - 0.145, 0, centre + 0.145, 0.29),
-                           ("via1", centre - 0.095, 0.05, centre + 0.095, 0.24)]
-        element.pins.append((device["s"] if index % 2 == 0 else device["d"], centre, 0.145))
-
-    # gate fingers joined on the far side, contacted beside the device
-    right = max(f.right for f in fingers)
-    element.shapes += [("poly", -0.52, height + 0.12, right, height + 0.42),
-                       ("cont", -0.45, height + 0.19, -0.29, height + 0.35),
-                       ("m1", -0.525, height + 0.115, -0.215, height + 0.425),
-                       ("via1", -0.465, height + 0.175, -0.275, height + 0.365)]
-    element.pins.append((device["g"], -0.37, height + 0.27))
-    element.left, element.right, element.top = -0.525, active.right + 0.18, height + 0.425
-    element.height = height
-    return element
-
-
-def tie_element(kind, net):
-    element = Element(kind)
-    element.shapes = [("activ", 0, 0, 0.4, 0.4), ("cont", 0.12, 0.12, 0.28, 0.28),
-                      ("m1", 0.045, 0.045, 0.355, 0.355), ("via1", 0.105, 0.105, 0.295, 0.295)]
-    if kind == "ptap":
-        element.shapes.append(("psd", -0.18, -0.18, 0.58, 0.58))
-    element.pins = [(net, 0.2, 0.2)]
-    element.left, element.right, element.top = -0.18, 0.58, 0.58
-    element.height = 0.4
-    return element
-
-
-class Row:
-    """Elements side by side; mirrored rows face their channel upwards."""
-
-    def __init__(self, name, channel, mirrored):
-        self.name, self.channel, self.mirrored = name, channel, mirrored
-        self.elements, self.wells, self.y = [], [], 0.0
-
-    def place(self, element, gap=GAP, at=None):
-        """Pack element after the last one, or centre it on at when that lies further right."""
-        x = self.next_x(element, gap, at)
-        element.x = snap(x)
-        self.elements.append(element)
-        return element
-
-    def next_x(self, element, gap=GAP, at=None):
-        cursor = self.elements[-1].x + self.elements[-1].right + gap if self.elements else 0.0
-        x = cursor - element.left
-        if at is not None:
-            x = max(x, at - (element.left + element.right) / 2)
-        return x
-
-    def end(self):
-        return self.elements[-1].x + self.elements[-1].right if self.elements else 0.0
-
-    def to_global(self, x, y):
-        return x, (self.y - y if self.mirrored else self.y + y)
-
-    def extent(self):
-        """Lowest and highest local y of the row."""
-        return min(e.bottom for e in self.elements), max(e.top for e in self.elements)
 
 
 def fill_row(drawing, row, devices):
@@ -204,20 +42,20 @@ def fill_row(drawing, row, devices):
         if device["model"].endswith("pmos"):
             if well is None or device["b"] != well[0]:
                 close_well()
-                row.place(tie_element("ntap", device["b"]), WELL_GAP if row.wells else GAP, device["x"])
+                row.place(tie("ntap", device["b"]), WELL_GAP if row.wells else GAP, device["x"])
                 well, last_ntap = (device["b"], len(row.elements) - 1), row.end()
             elif reach - last_ntap > TAP_EVERY:
-                row.place(tie_element("ntap", device["b"]), GAP, device["x"])
+                row.place(tie("ntap", device["b"]), GAP, device["x"])
                 last_ntap = row.end()
         else:
             close_well()
             if last_ptap is None or reach - last_ptap > TAP_EVERY:
-                row.place(tie_element("ptap", "vss"), GAP, device["x"])
+                row.place(tie("ptap", "vss"), GAP, device["x"])
                 last_ptap = row.end()
         row.place(element, GAP, device["x"])
     close_well()
     if last_ptap is not None:
-        row.place(tie_element("ptap", "vss"))
+        row.place(tie("ptap", "vss"))
 
 
 def build_rows(drawing, devices, groups):
@@ -227,9 +65,8 @@ def build_rows(drawing, devices, groups):
     for band, rows in ((0, above), (1, below)):
         members = [d for d in devices if d["model"] != "rppd" and (d["group"] >= groups // 2) == band]
         members.sort(key=lambda d: (d["x"], d["model"], d["name"]))
-        logic = [Row(f"logic_p{band}", f"logic_p{band}", False), Row(f"logic_n{band}", f"logic_n{band}", True)]
-        switches = [Row(f"switch_p{band}", f"switch_p{band}", band == 1),
-                    Row(f"switch_n{band}", f"switch_n{band}", band == 1)]
+        logic = [Row(f"logic_p{band}", False), Row(f"logic_n{band}", True)]
+        switches = [Row(f"switch_p{band}", band == 1), Row(f"switch_n{band}", band == 1)]
         for row in logic:
             kind = row.name.split("_")[1][0] + "mos"
             fill_row(drawing, row, [d for d in members if not d["switch"] and d["model"].endswith(kind)])
@@ -317,22 +154,16 @@ def assign_targets(devices, tap_x):
 
 
 def main():
-    subckts = read_subckts(NETLIST)
-    ports = subckts[TOP]["pins"]
-    devices, skipped = [], []
-    flatten(subckts, TOP, ports, {}, "", devices, skipped)
+    ports, flat, skipped = flat_netlist(NETLIST, TOP, ("sg13_lv_nmos", "sg13_lv_pmos", "rppd"), skip="c")
+    devices = [terminals(d) if d["model"] != "rppd" else dict(d, a=d["nets"][0], b=d["nets"][1], bulk=d["nets"][2])
+               for d in flat]
     taps = len([p for p in ports if re.fullmatch(r"sel\d+", p)])
     nets = {n for d in devices for k, n in d.items() if k in "dgsab" or k == "bulk"}
     groups = len([n for n in nets if re.fullmatch(r"gn\d+", n)])
     print(f"rdac: {len(devices)} devices from {NETLIST}, {taps} taps in {groups} groups; "
           f"left out {len(skipped)} wire-load capacitors")
-    for device in devices:
-        if device["model"].endswith("nmos") and device["b"] != "vss":
-            fail(f"{device['name']} has its bulk on {device['b']}, which needs an isolated p-well")
-        if device["model"] == "rppd" and device["bulk"] != "vss":
-            fail(f"{device['name']} has its bulk on {device['bulk']}")
 
-    drawing = Drawing()
+    drawing = Drawing(TOP)
     resistors = [d for d in devices if d["model"] == "rppd"]
     units, count = string_units(resistors)
 
@@ -369,7 +200,7 @@ def main():
         pins["bottom"].append((bottom, centre, "string_bottom", position))
     for row in rows:
         for element in row.elements:
-            for net, x, y in element.pins:
+            for net, x, y, _ in element.pins:
                 pins[row.channel].append((net, element.x + x, row, (element, y)))
 
     order = [r.channel for r in above] + ["top", "bottom"] + [r.channel for r in below]
@@ -461,25 +292,12 @@ def main():
 
     # Draw rows
     for row in rows:
-        for element in row.elements:
-            for layer, x1, y1, x2, y2 in element.shapes:
-                gx1, gy1 = row.to_global(element.x + x1, y1)
-                gx2, gy2 = row.to_global(element.x + x2, y2)
-                drawing.box(layer, gx1, gy1, gx2, gy2)
-            if element.cell is not None:
-                trans = db.DTrans(db.DTrans.M0 if row.mirrored else db.DTrans.R0, db.DVector(element.x, row.y))
-                drawing.top.insert(db.DCellInstArray(element.cell.cell_index(), trans))
-        for first, past in row.wells:
-            members = row.elements[first:past]
-            x1 = members[0].x - 0.31
-            x2 = max(e.x + (e.right - 0.18 if e.kind == "mos" else 0.4) for e in members) + 0.31
-            top = max(e.height for e in members) + 0.31
-            drawing.box("nwell", *row.to_global(x1, -0.31), *row.to_global(x2, top))
+        row.draw(drawing)
 
     # Draw the string
     for position, unit, bottom_net, top_net in string:
         x = string_x0 + position * unit_pitch
-        drawing.top.insert(db.DCellInstArray(unit_cell.cell_index(), db.DTrans(db.DVector(x, string_y))))
+        drawing.place(unit_cell, x, string_y)
         for head in (low_head, high_head):
             cx, cy = x + head.center().x, string_y + head.center().y
             drawing.box("via1", cx - 0.095, cy - 0.095, cx + 0.095, cy + 0.095)
@@ -524,12 +342,9 @@ def main():
         channel = found[0][0]
         left, right, _ = next(seg for seg in found[0][1] if seg[2] == port)
         y = track_y[channel, port]
-        where = db.DTrans(db.DVector(snap((left + right) / 2), y))
-        drawing.top.shapes(drawing.layers["m3label"]).insert(db.DText(port, where))
-        drawing.box("m3pin", left, y - TRACK_WIDTH / 2, right, y + TRACK_WIDTH / 2)
+        drawing.label(port, "m3", left, y - TRACK_WIDTH / 2, right, y + TRACK_WIDTH / 2)
 
-    box = drawing.top.dbbox()
-    drawing.layout.write(OUTPUT)
+    box = drawing.write(OUTPUT)
     print(f"rdac: wrote {OUTPUT}, {box.width():.1f} x {box.height():.1f} um = {box.area():.0f} um2")
 
 
