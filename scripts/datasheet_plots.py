@@ -56,12 +56,7 @@ def spectrum(spec, out):
     blocks = model.read_blocks(spec / "model" / corner / "blocks.json")
     mismatch = model.Mismatch.from_netlists()
     # the draw whose SNDR is the median of the run
-    sndr = np.array(run["sndr_db"])
-    index = int(np.argsort(sndr)[len(sndr) // 2])
-    draw = model.draw_converters(mismatch, blocks, index + 1)[-1]
-    held = model.held_tone(blocks)
-    rng = np.random.default_rng(model.NOISE_SEED)
-    codes = model.convert(held + model.sampling_sigma(blocks) * rng.standard_normal(held.shape), draw, blocks, rng)
+    index, codes = model.median_draw_codes(blocks, mismatch, np.array(run["sndr_db"]))
     power = np.abs(np.fft.rfft(codes - codes.mean())) ** 2
     power /= power[model.TONE_BIN]
     amplitude, frequency = model.tone()

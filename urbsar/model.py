@@ -397,6 +397,36 @@ def sndr_db(codes, bin_index=TONE_BIN):
     return 10 * math.log10(signal / rest)
 
 
+def harmonic_bin(order, bin_index=TONE_BIN, samples=RECORD):
+    """Return the bin where a harmonic of the tone lands, folded into the first Nyquist zone."""
+    folded = (order * bin_index) % samples
+    return min(folded, samples - folded)
+
+
+def spectrum_figures(codes, bin_index=TONE_BIN, harmonics=5):
+    """Return (sfdr_db, thd_db) of a coherent record: the tone against the largest other bin, and the
+    harmonics 2 to harmonics together against the tone."""
+    spectrum = np.abs(np.fft.rfft(codes - np.mean(codes))) ** 2
+    signal = spectrum[bin_index]
+    others = np.delete(spectrum[1:], bin_index - 1)
+    distortion = sum(spectrum[harmonic_bin(order, bin_index, len(codes))] for order in range(2, harmonics + 1))
+    if others.max() <= 0 or distortion <= 0:
+        raise ModelError("the record has no spur or no harmonic at all")
+    return 10 * math.log10(signal / others.max()), 10 * math.log10(distortion / signal)
+
+
+def median_draw_codes(blocks, mismatch, sndr):
+    """Return (index, codes) of the tone through the draw whose SNDR is the median of a run.
+
+    Its noise comes afresh from the noise seed, so its SNDR is close to that draw's in the run.
+    """
+    index = int(np.argsort(sndr)[len(sndr) // 2])
+    draw = draw_converters(mismatch, blocks, index + 1)[-1]
+    held = held_tone(blocks)
+    rng = np.random.default_rng(NOISE_SEED)
+    return index, convert(held + sampling_sigma(blocks) * rng.standard_normal(held.shape), draw, blocks, rng)
+
+
 def ideal_sndr_db(dbfs=TONE_DBFS, bits=R_BITS + C_BITS):
     """Return the SNDR of an ideal quantiser: 6.02 N + 1.76 dB at full scale, less the backoff."""
     return 6.02 * bits + 1.76 + dbfs

@@ -20,9 +20,9 @@ def main(argv=None):
     folder, corner = bench.folder, bench.corner
     try:
         # block simulations at this corner
-        figures = run_blocks(bench.header, bench.netlist, folder, corner, bench.vdd, bench.temp)
-        lines = printed_lines(figures)
-        blocks = model.Blocks.from_dict(figures)
+        block_figures = run_blocks(bench.header, bench.netlist, folder, corner, bench.vdd, bench.temp)
+        lines = printed_lines(block_figures)
+        blocks = model.Blocks.from_dict(block_figures)
         mismatch = model.Mismatch.from_netlists()
 
         # mismatch draws
@@ -32,6 +32,20 @@ def main(argv=None):
         return 1
     print("\n".join(lines))
     figures = model.report(blocks, mismatch, result)
+
+    # shares of the decision noise at the converter's input, each an estimate from .noise
+    print(f"decision_noise_preamp_uv = {block_figures['preamp_uv_rms'] / blocks.attenuation:.1f}")
+    print(f"decision_noise_latch_uv = {block_figures['latch_uv_rms'] / blocks.attenuation:.1f}")
+    print(f"decision_noise_reference_uv = {blocks.reference_input_uv_rms:.1f}")
+
+    # distortion of the median draw's spectrum
+    median, codes = model.median_draw_codes(blocks, mismatch, result.sndr)
+    sfdr, thd = model.spectrum_figures(codes)
+    print(f"median_draw = {median}")
+    print(f"median_draw_sndr_db = {model.sndr_db(codes):.4f}")
+    print(f"sfdr_db = {sfdr:.4f}")
+    print(f"thd_db = {thd:.4f}")
+    figures.update({"median_draw": median, "sfdr_db": sfdr, "thd_db": thd})
 
     # the draws and the worst one's curves, for the datasheet
     worst = model.draw_converters(mismatch, blocks, result.worst["index"] + 1)[-1]

@@ -163,3 +163,21 @@ def test_static_blocks_give_the_agreement_codes_without_tracking_or_noise():
     del values["msb_error_lsb"]
     with pytest.raises(model.ModelError, match="msb_error_lsb"):
         model.Blocks.from_dict(values, static=True)
+
+
+def test_harmonics_fold_into_the_first_zone():
+    assert [model.harmonic_bin(order) for order in (2, 3, 4, 5)] == [98, 1901, 196, 1803]
+
+
+def test_spectrum_figures_find_a_known_harmonic():
+    amplitude, _ = model.tone()
+    phase = 2 * np.pi * model.TONE_BIN * np.arange(model.RECORD) / model.RECORD
+    # third harmonic 60 dB under the tone, a smaller second harmonic 70 dB under it
+    codes = 512 + 500 * np.sin(phase) + 0.5 * np.sin(3 * phase) + 0.158 * np.sin(2 * phase + 0.3)
+    sfdr, thd = model.spectrum_figures(codes)
+    assert sfdr == pytest.approx(60.0, abs=0.01)
+    assert thd == pytest.approx(10 * np.log10(10 ** -6 + (0.158 / 500) ** 2), abs=0.01)
+    swapped = 512 + 500 * np.sin(phase) + 0.158 * np.sin(3 * phase) + 0.5 * np.sin(2 * phase + 0.3)
+    assert model.spectrum_figures(swapped)[0] == pytest.approx(60.0, abs=0.01)
+    with pytest.raises(model.ModelError):
+        model.spectrum_figures(512 + 500 * np.sin(phase) * 0 + np.zeros(model.RECORD))
