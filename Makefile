@@ -22,10 +22,17 @@ build/offset_harness.vvp: benches/offset_harness.sv rtl/sar_ctrl.sv
 	@mkdir -p build
 	iverilog -g2012 -s offset_cosim -o $@ $^
 
-# convert a ramp and a sine at tt
+# convert a ramp and a sine at tt, printing each code as the controller gives it
+SIM_RUN := build/signoff/urbsar.sim.convert/spec/convert/tt
 sim: all
-	signoff sim signoff/urbsar.toml convert --corner tt
-	@cat build/signoff/urbsar.sim.convert/spec/convert/tt/post.log
+	@echo "signoff sim signoff/urbsar.toml convert --corner tt takes about 15 minutes of one core."
+	@echo "The calibration comes first (about 3 minutes), then 24 codes, each printed as it is given."
+	@rm -rf build/signoff/urbsar.sim.convert build/sim.log
+	@signoff sim signoff/urbsar.toml convert --corner tt > build/sim.log 2>&1 & run=$$!; \
+	while [ ! -f $(SIM_RUN)/codes.log ] && kill -0 $$run 2>/dev/null; do sleep 2; done; \
+	if [ -f $(SIM_RUN)/codes.log ]; then tail -n +1 -f --pid=$$run $(SIM_RUN)/codes.log; fi; \
+	wait $$run; status=$$?; cat build/sim.log; \
+	[ $$status -eq 0 ] && cat $(SIM_RUN)/post.log; exit $$status
 
 # unit tests of the measurements, the controller testbench and the own rule checks
 test: all

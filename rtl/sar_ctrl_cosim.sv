@@ -33,4 +33,24 @@ module sar_ctrl_cosim (
 
     assign status = {sample, cal, b, trim, cmp_en, dout, valid, cal_done};
 
+    // Log the calibration's end and each code to codes.log in the run's folder, flushed at
+    // once, so that a long record shows its progress while it runs. The run's own output is
+    // left alone, because a line flushed into it could land inside a printed value.
+    integer progress;
+    logic   calibrated = 1'b0;
+
+    initial progress = $fopen("codes.log", "w");
+
+    always @(posedge controls[2]) begin
+        if (cal_done && !calibrated) begin
+            $fdisplay(progress, "%9.4f us: calibration done, trim code %0d", $realtime / 1000.0, trim);
+            $fflush(progress);
+        end
+        calibrated <= cal_done;
+        if (valid) begin
+            $fdisplay(progress, "%9.4f us: code %0d", $realtime / 1000.0, dout);
+            $fflush(progress);
+        end
+    end
+
 endmodule
