@@ -8,16 +8,18 @@
 .param tstop = {tconvert + 99 * period}
 
 * -1 dBFS near-Nyquist tone during calibration, then the static inputs
-* Each level changes in the middle of the previous conversion's bit trials.
+* Each level changes in the middle of the previous conversion's bit trials. The first
+* conversion after calibration takes 997.6 mV, which a bootstrap capacitor left empty by the
+* calibration could not pass.
 bsource vsrc 0 v = time < tlevels ? 0.5 + 0.4456 * sin(6.283185307 * fin * time) : v(level)
-vlevel level 0 pwl(0 0.002441
-+ {tlevels + 12 * period} 0.002441 {tlevels + 12 * period + 1n} 0.248535
-+ {tlevels + 24 * period} 0.248535 {tlevels + 24 * period + 1n} 0.251465
-+ {tlevels + 36 * period} 0.251465 {tlevels + 36 * period + 1n} 0.373535
-+ {tlevels + 48 * period} 0.373535 {tlevels + 48 * period + 1n} 0.626465
-+ {tlevels + 60 * period} 0.626465 {tlevels + 60 * period + 1n} 0.748535
-+ {tlevels + 72 * period} 0.748535 {tlevels + 72 * period + 1n} 0.751465
-+ {tlevels + 84 * period} 0.751465 {tlevels + 84 * period + 1n} 0.997559)
+vlevel level 0 pwl(0 0.997559
++ {tlevels + 12 * period} 0.997559 {tlevels + 12 * period + 1n} 0.002441
++ {tlevels + 24 * period} 0.002441 {tlevels + 24 * period + 1n} 0.248535
++ {tlevels + 36 * period} 0.248535 {tlevels + 36 * period + 1n} 0.251465
++ {tlevels + 48 * period} 0.251465 {tlevels + 48 * period + 1n} 0.373535
++ {tlevels + 60 * period} 0.373535 {tlevels + 60 * period + 1n} 0.626465
++ {tlevels + 72 * period} 0.626465 {tlevels + 72 * period + 1n} 0.748535
++ {tlevels + 84 * period} 0.748535 {tlevels + 84 * period + 1n} 0.751465)
 
 * A 2 ns largest step with the trapezoidal integration of converter.inc. With gear and 1 ns the
 * record on the drawn core stopped on a too small time step at ss_cold, and with gear and 0.9 ns
