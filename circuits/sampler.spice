@@ -9,14 +9,6 @@ xn y a vss vss sg13_lv_nmos w={wn} l={l}
 xp y a vdd vdd sg13_lv_pmos w={wp} l={l}
 .ends sampler_inv
 
-.subckt sampler_nor2 a b y vdd vss
-* minimum NMOS, wide series PMOS
-xna y a vss vss sg13_lv_nmos w=0.3u l=0.13u
-xnb y b vss vss sg13_lv_nmos w=0.3u l=0.13u
-xpa mid a vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-xpb y b mid vdd sg13_lv_pmos w=1.2u l=0.13u
-.ends sampler_nor2
-
 * y = not((a and b) or c)
 .subckt sampler_aoi21 a b c y vdd vss
 * stacks doubled against the single devices
@@ -27,6 +19,14 @@ xpa up a vdd vdd sg13_lv_pmos w=1.2u l=0.13u
 xpb up b vdd vdd sg13_lv_pmos w=1.2u l=0.13u
 xpc y c up vdd sg13_lv_pmos w=1.2u l=0.13u
 .ends sampler_aoi21
+
+.subckt sampler_nor2 a b y vdd vss
+* minimum NMOS, wide series PMOS
+xna y a vss vss sg13_lv_nmos w=0.3u l=0.13u
+xnb y b vss vss sg13_lv_nmos w=0.3u l=0.13u
+xpa mid a vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+xpb y b mid vdd sg13_lv_pmos w=1.2u l=0.13u
+.ends sampler_nor2
 
 .subckt sampler vin vcm top bp0 bp1 bp2 bp3 bp4 bp5 sample cal conv vdd vss
 
@@ -45,15 +45,11 @@ xtopdrvp topn topp vdd vss sampler_inv
 xdelay1 sampleb d1 vdd vss sampler_inv wn=0.3u wp=0.6u l=1u
 xdelay2 d1 d2 vdd vss sampler_inv wn=0.3u wp=0.6u l=1u
 
-* bottom enable, held off while cal is high
-xboten d2 calbuf boten vdd vss sampler_nor2
-xbotpre boten botp vdd vss sampler_inv wn=1u wp=2u
-xbotdrv botp botn vdd vss sampler_inv wn=3u wp=6u
-
-* conv rises once the bottom NMOS gates are low, and stays high during cal
-xconvgate samplebuf calb botn convraw vdd vss sampler_aoi21
-xconvbuf1 convraw convb vdd vss sampler_inv
-xconvbuf2 convb conv vdd vss sampler_inv wn=0.5u wp=1u
+* booster enable, held off while cal is high, so the capacitor charges through reset and
+* calibration and the first track after cal_done is boosted
+xtracken d2 calbuf trackraw vdd vss sampler_nor2
+xholddrv trackraw hold vdd vss sampler_inv wn=1u wp=2u
+xtrackdrv hold track vdd vss sampler_inv wn=1u wp=2u
 
 * top-plate switch to vcm
 * The 0.4 um channel has a lower threshold than 0.2 um, so the tracking current moves its
@@ -63,38 +59,68 @@ xconvbuf2 convb conv vdd vss sampler_inv wn=0.5u wp=1u
 xtopn top topn vcm vss sg13_lv_nmos w=3u l=0.4u ng=2
 xtopp top topp vcm vdd sg13_lv_pmos w=1u l=0.2u
 
-* well of the bottom PMOS switches: on vin while tracking, so that the PMOS has no body
-* effect at mid-rail, on vdd while holding, so that no bottom plate forward-biases it
-* pulls the well to vin, from inside the same well, driven by botp like the switches; below
-* about 0.5 V of vin it stops at its threshold, which leaves the switches' junctions reverse
-* biased while the NMOS side conducts; minimum length, and 2 um for an estimated few kOhm
-* into cwell's 50 fF, a fraction of a nanosecond
-xwelltrack well botp vin well sg13_lv_pmos w=2u l=0.13u
-* pulls the well to vdd, in a vdd well so that its drain never forward-biases, driven by botn;
-* botn follows botp through xbotdrv, so at the end of tracking xwelltrack opens first, and at
-* its start both conduct for that inverter's delay, a short draw from vdd into vin at the start
-* of an 83 ns track
-xwellhold well botn vdd vdd sg13_lv_pmos w=2u l=0.13u
-* the well's junction to the substrate, estimated at 0.1 fF/um2 over about 100 um2 and
-* 0.5 fF/um over 80 um of edge
-cwell well vss 50f
+* bootstrap capacitor, ctop on the MIM's top electrode and cbot on its Metal5 plate
+* 26 um square, 1.02 pF, about ten times the gate line's load that follows vin; the line
+* reaches 0.90 to 0.93 vdd above vin at tt
+xboost ctop cbot cap_cmim w=26u l=26u
+* the Metal5 plate's 676 um2 to the substrate, about 0.03 fF/um2; on cbot, which vin drives,
+* so it does not lower the boost
+cboostsub cbot vss 20f
 
-* bottom segments, unit 1.5u/1.5u, weighted like the caps
-* bottom plate on the shared drain finger, PMOS bodies on the switched well
-xbn0 bp0 botn vin vss sg13_lv_nmos w=1.5u l=0.5u ng=2
-xbp0 bp0 botp vin well sg13_lv_pmos w=1.5u l=0.2u ng=2
-xbn1 bp1 botn vin vss sg13_lv_nmos w=3u l=0.5u ng=4
-xbp1 bp1 botp vin well sg13_lv_pmos w=3u l=0.2u ng=4
-xbn2 bp2 botn vin vss sg13_lv_nmos w=6u l=0.5u ng=8
-xbp2 bp2 botp vin well sg13_lv_pmos w=6u l=0.2u ng=8
-xbn3 bp3 botn vin vss sg13_lv_nmos w=12u l=0.5u ng=16
-xbp3 bp3 botp vin well sg13_lv_pmos w=12u l=0.2u ng=16
-xbn4 bp4 botn vin vss sg13_lv_nmos w=24u l=0.5u ng=32
-xbp4 bp4 botp vin well sg13_lv_pmos w=24u l=0.2u ng=32
-xbn5 bp5 botn vin vss sg13_lv_nmos w=1.5u l=0.5u ng=2
-xbp5 bp5 botp vin well sg13_lv_pmos w=1.5u l=0.2u ng=2
+* recharge to vdd whenever the gate line is low; its n-well on ctop, which never falls below vdd
+xcharge ctop gate vdd ctop sg13_lv_pmos w=2u l=0.13u
+* cbot to vss in hold
+xground cbot hold vss vss sg13_lv_nmos w=2u l=0.13u
+* cbot to vin while boosted, driven by the gate line, so its gate-source voltage is the boost
+xinput cbot gate vin vss sg13_lv_nmos w=4u l=0.13u
+
+* ctop onto the gate line through a PMOS in a ctop well; its gate x sits on vdd in hold and
+* follows cbot while tracking, so that no oxide sees more than vdd
+xpass gate x ctop ctop sg13_lv_pmos w=4u l=0.13u
+xrelease x trackraw vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+* pulls x onto cbot at the start of a track, while cbot is still at 0
+xkick x trackraw cbot vss sg13_lv_nmos w=0.5u l=0.13u
+* keeps x on cbot above vdd - vth, where xkick stops
+xfollow x gate cbot vss sg13_lv_nmos w=0.5u l=0.13u
+
+* gate line to vss in hold and calibration, through a device with its gate on vdd that keeps
+* the boosted line's swing off xdischarge; gateprot sits on vdd while tracking, so that
+* xprotect sees vin from drain to source there and not vin + vth
+* xprotect four times xdischarge, so that gateprot falls little while the line discharges
+xprotect gate vdd gateprot vss sg13_lv_nmos w=4u l=0.13u
+xdischarge gateprot hold vss vss sg13_lv_nmos w=1u l=0.13u
+xprotlift gateprot hold vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+
+* conv interlock: a copy of the gate line clamped at vdd - vth, so that no logic gate sees
+* the boosted line; conv waits for the line to fall below the NOR's low threshold
+xsense gate vdd gatecopy vss sg13_lv_nmos w=0.3u l=0.13u
+xsenselift gatecopy hold vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xoffn gateoff gatecopy vss vss sg13_lv_nmos w=0.6u l=0.13u
+xofftn gateoff track vss vss sg13_lv_nmos w=0.3u l=0.13u
+xoffp gateoffmid gatecopy vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xofftp gateoff track gateoffmid vdd sg13_lv_pmos w=0.3u l=0.13u
+xoffinv gateoff gateon vdd vss sampler_inv
+
+* conv rises once the gate line is low, and stays high during cal
+xconvgate samplebuf calb gateon convraw vdd vss sampler_aoi21
+xconvbuf1 convraw convb vdd vss sampler_inv
+xconvbuf2 convb conv vdd vss sampler_inv wn=0.5u wp=1u
+
+* bottom segments, unit 1u/0.13u in two fingers, weighted like the caps
+* The short channel leaks about 1.5 nA a unit at ff_hot with one side at 0 V, against 17.5 nA
+* for the transmission gate's 1.5u/0.5u NMOS, and boosted the 32 units give 33 to 57 Ohm over
+* 0 to 1.0 V at ss_cold, a delay span of about 23 ps with the array.
+* bottom plate on the shared drain finger, body on vss
+xbn0 bp0 gate vin vss sg13_lv_nmos w=1u l=0.13u ng=2
+xbn1 bp1 gate vin vss sg13_lv_nmos w=2u l=0.13u ng=4
+xbn2 bp2 gate vin vss sg13_lv_nmos w=4u l=0.13u ng=8
+xbn3 bp3 gate vin vss sg13_lv_nmos w=8u l=0.13u ng=16
+xbn4 bp4 gate vin vss sg13_lv_nmos w=16u l=0.13u ng=32
+xbn5 bp5 gate vin vss sg13_lv_nmos w=1u l=0.13u ng=2
 
 * vin rail to the segments, about 150 um
 cwvin vin vss 15f
+* gate line along the segments, about 80 um
+cwgate gate vss 8f
 
 .ends sampler
