@@ -159,6 +159,43 @@ The tap-step rows could not see a coupling to vrefn
    from bp0's, scaled by the two units' extracted top-plate wiring, and the same fault reads 2.5 to
    3.1 LSB at the three corners.
 
+The tap steps at ff_hot came from the array's leakage at tap 16
+   tap0_step and tap31_step read -0.0657 and +0.0653 LSB at ff_hot and -0.0051 and +0.0049 LSB
+   at tt (``signoff sim signoff/cdac.toml cdac_weights`` at both corners on commit 6865e13). The
+   rows take the step of vrefn at the array's pin, so the 0.154 mV that vrefn sits above tap 0 at
+   ff_hot is not in them. The error is in the attenuation, which the bench sums from the bit steps
+   at tap 16. About 1.5 nA leaks there into the reference that each plate sits on, so vrefn falls
+   by up to 2.2 uV while bp4 is on vrefp, and the bit steps, which leave that fall out, make the
+   attenuation 1.4e-4 low at ff_hot and 9e-6 low at tt. A 0.5 V tap step turns that into
+   0.066 LSB. The same deck with 1 Ohm reference sources reads +0.0047 and -0.0007 LSB at ff_hot
+   and -0.0004 and +0.0004 LSB at tt, and bit_weight_error does not move (the bench's deck run
+   with ngspice at the same commit, 2026-12-25).
+
+   At tap 0 and ff_hot, 51.3 nA flows into vrefn and 30.8 nA out of vrefp (operating points of the
+   extracted array with the bench's 3 kOhm sources, ngspice, 2026-12-25). The off NMOS switches to
+   vrefp, with the gate at 0 V, 31 mV across and no body bias, pass 31.0 nA below threshold, half
+   of it in bit 4's. The oxide of the on NMOS switches to vrefn, with the gate at vdd and the
+   channel at 0 V, passes 19.9 nA, and the PMOS junctions to their wells 0.45 nA. At tt the same
+   devices pass 0.39, 2.1 and under 0.01 nA. The current falls as the tap rises, to 1.5 nA at
+   tap 16 and -0.3 nA at tap 31 at ff_hot.
+
+   In the converter the leakage flows through the mux and the string, which present 0.65 kOhm at
+   tap 0 and 4.0 to 4.3 kOhm at the middle taps, so the large current meets only the small
+   resistance. With the extracted rdac and cdac in one operating point per tap and per code
+   (ngspice, 2026-12-25), the levels move by +0.033 LSB at code 0, by +0.009 to +0.029 LSB over
+   taps 1 to 4, by +0.007 LSB at tap 16 and by under 0.001 LSB above tap 26 at ff_hot, and by at
+   most 0.003 LSB at tt. The largest change between neighbouring codes is +0.047 LSB at code 32,
+   because vrefp's 31 nA pulls tap 1 down while tap 0 is selected. The result is a bow over the
+   lower half of the range, with 0.044 LSB left after the best straight line, not an offset or a
+   gain error. The levels row simulates it and sees about 1 % of its 3 LSB. The model reads its
+   taps at tap 20, where the array adds under 3 uV, so its DNL and INL leave the bow out; it would
+   add at most 0.047 and 0.053 LSB to them.
+
+   The tap-step rows look for a coupling of the top plate to a net that follows the tap, so they
+   keep judging the step against vrefn at the array's pin, with the leakage in it. What the
+   leakage does in the converter depends on the string's resistance at each tap, which the
+   bench's fixed 3 kOhm does not model, so it is given here and not in those rows.
+
 Holding idle group nodes at a tap made settling worse
    Switches that tied an unselected group's node to its middle tap dumped up to 125 mV of charge
    into the string next to the selected tap when the group turned off, and the ss_cold error at tap
