@@ -28,9 +28,12 @@ TRIM_CENTRE, TRIM_NEAR = 64, 72
 REGENERATION_SHARE = 0.25
 
 # settling trials: name, clock of the trial, and the vrefn (or vrefp) level it must end on
+# The first trial starts from the plates as the opening sampler leaves them, 0.5 mV under tap 16.
 SETTLE_TRIALS = (("tap8", 3, "vrefn", 0.25), ("tap12", 4, "vrefn", 0.375),
-                 ("tap24", 8, "vrefn", 0.75), ("tap20", 9, "vrefn", 0.625), ("lsb_b4", 10, "vrefp", 0.65625))
+                 ("tap24", 8, "vrefn", 0.75), ("tap20", 9, "vrefn", 0.625), ("lsb_b4", 10, "vrefp", 0.65625),
+                 ("tap16_first", 13, "vrefn", 0.5))
 MSB_TRIALS = ("tap8", "tap12", "tap24", "tap20")
+FIRST_TRIAL = "tap16_first"
 SETTLE_READ_EARLY = 0.2e-9
 
 TROUBLE = re.compile(r"(?im)^\s*error\b.*$|timestep too small.*$|simulation\(s\) aborted.*$|"
@@ -390,7 +393,8 @@ def settle_errors(table, tclk, decide):
     side of mid-rail.
     """
     time = column(table, "time")
-    if time[-1] < 11 * tclk - SETTLE_READ_EARLY:
+    last = max(clock for _, clock, _, _ in SETTLE_TRIALS) + 1
+    if time[-1] < last * tclk - SETTLE_READ_EARLY:
         raise BlockError(f"the settling run ends at {time[-1]:.4e} s, before its last trial")
 
     def at(name, instant):
@@ -423,11 +427,15 @@ def settle_figures(runner, header, netlist, step="250p"):
     log = runner.run("settle", fill("settle.sp", header=header, netlist=netlist, root=ROOT, step=step), ["settle.dat"])
     tclk, decide = needed(printed_values(log), "tclk", "decide")
     attenuation, errors, steps = settle_errors(read_sweep(runner.folder / "settle.dat"), tclk, decide)
+    # The model takes the settling of the later trials; the row takes the first one as well.
     worst = max(MSB_TRIALS, key=lambda name: errors[name])
     return {
         "msb_error_lsb": errors[worst],
         "msb_step_v": steps[worst],
         "msb_worst_trial": worst,
+        "first_trial_error_lsb": errors[FIRST_TRIAL],
+        "first_trial_step_v": steps[FIRST_TRIAL],
+        "msb_settling_lsb": max(errors[worst], errors[FIRST_TRIAL]),
         "lsb_error_lsb": errors["lsb_b4"],
         "lsb_step_v": steps["lsb_b4"],
         "settle_trials_lsb": {name: round(value, 5) for name, value in errors.items()},

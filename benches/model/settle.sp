@@ -21,21 +21,24 @@ rrefl vrefl 0 10
 vvcm vcmsrc 0 0.5
 rvcm vcmsrc vcm 100
 
-* input: 0 V for the first conversion, 1.0 V for the second
-vin vinsrc 0 pwl(0 0 '5*tclk+1n' 0 '5*tclk+1.3n' 1.0)
+* input: 0 V for the first conversion, 1.0 V for the second, and 0.5 mV under tap 16 for the
+* third, whose first trial starts from where the opening sampler leaves the plates
+vin vinsrc 0 pwl(0 0 '5*tclk+1n' 0 '5*tclk+1.3n' 1.0 '10*tclk+1n' 1.0 '10*tclk+1.3n' 0.4995)
 rin vinsrc vin 200
 
-* sampling in clocks 0-1 and 5-6
+* sampling in clocks 0-1, 5-6 and 11-12
 vsample samplesrc 0 pwl(0 0 1n 0 '1n+edge' {vdd}
 + '2*tclk' {vdd} '2*tclk+edge' 0 '5*tclk' 0 '5*tclk+edge' {vdd}
-+ '7*tclk' {vdd} '7*tclk+edge' 0)
++ '7*tclk' {vdd} '7*tclk+edge' 0 '11*tclk' 0 '11*tclk+edge' {vdd}
++ '13*tclk' {vdd} '13*tclk+edge' 0)
 rsample samplesrc sample 100
 vcal calsrc 0 0
 rcal calsrc cal 100
 
-* selects 16, 8, 12 after vin = 0 and 16, 24, 20 after vin = 1.0
+* selects 16, 8, 12 after vin = 0, 16, 24, 20 after vin = 1.0, and 16 after vin = 0.4995
 vsel16 sel16src 0 pwl(0 {vdd} '3*tclk' {vdd} '3*tclk+edge' 0
-+ '5*tclk' 0 '5*tclk+edge' {vdd} '8*tclk' {vdd} '8*tclk+edge' 0)
++ '5*tclk' 0 '5*tclk+edge' {vdd} '8*tclk' {vdd} '8*tclk+edge' 0
++ '11*tclk' 0 '11*tclk+edge' {vdd})
 rsel16 sel16src sel16 100
 vsel8 sel8src 0 pwl(0 0 '3*tclk' 0 '3*tclk+edge' {vdd} '4*tclk' {vdd} '4*tclk+edge' 0)
 rsel8 sel8src sel8 100
@@ -43,11 +46,11 @@ vsel12 sel12src 0 pwl(0 0 '4*tclk' 0 '4*tclk+edge' {vdd} '5*tclk' {vdd} '5*tclk+
 rsel12 sel12src sel12 100
 vsel24 sel24src 0 pwl(0 0 '8*tclk' 0 '8*tclk+edge' {vdd} '9*tclk' {vdd} '9*tclk+edge' 0)
 rsel24 sel24src sel24 100
-vsel20 sel20src 0 pwl(0 0 '9*tclk' 0 '9*tclk+edge' {vdd})
+vsel20 sel20src 0 pwl(0 0 '9*tclk' 0 '9*tclk+edge' {vdd} '11*tclk' {vdd} '11*tclk+edge' 0)
 rsel20 sel20src sel20 100
 
 * first LSB trial at tap 20 in clock 10: bp4 to vrefp
-vb4 b4src 0 pwl(0 0 '10*tclk' 0 '10*tclk+edge' {vdd})
+vb4 b4src 0 pwl(0 0 '10*tclk' 0 '10*tclk+edge' {vdd} '11*tclk' {vdd} '11*tclk+edge' 0)
 rb4 b4src b4 100
 
 * selects and bits held low
@@ -70,7 +73,7 @@ xwires top bp0 bp1 bp2 bp3 bp4 bp5 vrefn vrefp 0 urbsar_wires
 vmarks marks 0 pwl(0 0
 + '3*tclk+decide' 0 '4*tclk-0.2n' 0 '4*tclk+decide' 0 '5*tclk-0.2n' 0
 + '8*tclk+decide' 0 '9*tclk-0.2n' 0 '9*tclk+decide' 0 '10*tclk-0.2n' 0
-+ '10*tclk+decide' 0 '11*tclk-0.2n' 0 '11*tclk' 0)
++ '10*tclk+decide' 0 '11*tclk-0.2n' 0 '13*tclk+decide' 0 '14*tclk-0.2n' 0 '14*tclk' 0)
 rmarks marks 0 1meg
 
 .control
@@ -80,7 +83,7 @@ set wr_vecnames
 save top vrefn vrefp vin
 
 * start from zero because the operating point fails at ss_cold, the first sampling phase settles it
-tran @STEP@ 458.34n uic
+tran @STEP@ 583.34n uic
 wrdata settle.dat top vrefn vrefp vin
 print tclk decide
 .endc

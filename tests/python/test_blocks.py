@@ -205,17 +205,21 @@ def test_unit_capacitance_from_its_ramp():
 
 # settling
 
-def settle_table(taus, attenuation=0.9, decide=19.49e-9, tclk=41.6667e-9):
-    """Top plate after vrefn and vrefp moves of the settle bench, each settling with its own time constant."""
-    levels = {0: 0.0, 1: 0.0, 2: 0.5, 3: 0.25, 4: 0.375, 5: 1.0, 6: 1.0, 7: 0.5, 8: 0.75, 9: 0.625, 10: 0.625}
-    names = {3: "tap8", 4: "tap12", 8: "tap24", 9: "tap20", 10: "lsb_b4"}
-    time = np.linspace(0, 11 * tclk, 110001)
-    clock = np.minimum((time // tclk).astype(int), 10)
-    vrefn = np.array([levels[k] for k in clock])
+def settle_table(taus, attenuation=0.9, decide=19.49e-9, tclk=41.6667e-9, drop=0.0):
+    """Top plate after vrefn and vrefp moves of the settle bench, each settling with its own time constant.
+
+    In the third conversion the plates leave tracking drop under the input, 0.4995 V.
+    """
+    levels = {0: 0.0, 1: 0.0, 2: 0.5, 3: 0.25, 4: 0.375, 5: 1.0, 6: 1.0, 7: 0.5, 8: 0.75, 9: 0.625, 10: 0.625,
+              11: 0.4995, 12: 0.4995 - drop, 13: 0.5}
+    names = {3: "tap8", 4: "tap12", 8: "tap24", 9: "tap20", 10: "lsb_b4", 13: "tap16_first"}
+    time = np.linspace(0, 14 * tclk, 140001)
+    clock = np.minimum((time // tclk).astype(int), 13)
+    vrefn = np.array([levels[k] if k not in (11, 12) else 0.5 for k in clock])
     vrefp = vrefn + 1 / 32
     bottom = np.zeros_like(time)
     previous = 0.0
-    for k in range(11):
+    for k in range(14):
         inside = clock == k
         target = levels[k] + (0.5 / 32 if k == 10 else 0.0)
         tau = taus.get(names.get(k), 1e-9)
@@ -236,7 +240,8 @@ def test_settle_errors_find_the_worst_trial(slowest):
     table, decide, tclk = settle_table(taus)
     attenuation, errors, steps = blocks.settle_errors(table, tclk, decide)
     assert attenuation == pytest.approx(0.9, rel=1e-3)
-    expected_steps = {"tap8": 0.25, "tap12": 0.125, "tap24": 0.25, "tap20": 0.125, "lsb_b4": 0.5 / 32}
+    expected_steps = {"tap8": 0.25, "tap12": 0.125, "tap24": 0.25, "tap20": 0.125, "lsb_b4": 0.5 / 32,
+                      "tap16_first": 0.5e-3}
     assert steps == pytest.approx(expected_steps, rel=1e-3)
     for name, step in expected_steps.items():
         if name in blocks.MSB_TRIALS:
@@ -244,6 +249,20 @@ def test_settle_errors_find_the_worst_trial(slowest):
     worst = max(errors[name] for name in blocks.MSB_TRIALS)
     assert worst == pytest.approx(errors[slowest])
     assert errors["lsb_b4"] == pytest.approx(expected_error(0.5 / 32, 1e-9), rel=2e-3, abs=1e-6)
+
+
+def test_first_trial_counts_from_where_the_plates_left_tracking():
+    taus = {name: 2e-9 for name in blocks.MSB_TRIALS}
+    taus[blocks.FIRST_TRIAL] = 4e-9
+    table, decide, tclk = settle_table(taus, drop=0.12)
+    _, errors, steps = blocks.settle_errors(table, tclk, decide)
+    assert steps["tap16_first"] == pytest.approx(0.1205, rel=1e-3)
+    assert errors["tap16_first"] == pytest.approx(expected_error(0.1205, 4e-9), rel=2e-3)
+    assert errors["tap16_first"] > max(errors[name] for name in blocks.MSB_TRIALS)
+    # the same trial from plates that left tracking at the input is 0.5 mV long
+    table, decide, tclk = settle_table(taus)
+    _, errors, _ = blocks.settle_errors(table, tclk, decide)
+    assert errors["tap16_first"] == pytest.approx(expected_error(0.5e-3, 4e-9), rel=2e-3)
 
 
 def test_settle_errors_refuse_a_wrong_tap():
@@ -451,3 +470,23 @@ def test_array_shares():
 def test_array_missing_bit_fails():
     with pytest.raises(BlockError, match="bits"):
         blocks.array_figures(LogRunner(ARRAY_LOG.replace("bit_weight 3", "bit_weight 9")), "header", "netlist")
+
+
+def test_first_trial_binds_the_row_and_not_the_model(monkeypatch):
+    taus = {name: 2e-9 for name in blocks.MSB_TRIALS}
+    taus[blocks.FIRST_TRIAL] = 4e-9
+    table, decide, tclk = settle_table(taus, drop=0.12)
+    monkeypatch.setattr(blocks, "read_sweep", lambda path: table)
+
+    class Runner(LogRunner):
+        folder = Path("/nonexistent")
+
+    figures = blocks.settle_figures(Runner(f"tclk = {tclk}\ndecide = {decide}\n"), "h", "n")
+    assert figures["msb_error_lsb"] == pytest.approx(expected_error(0.25, 2e-9), rel=2e-3)
+    assert figures["msb_step_v"] == pytest.approx(0.25, rel=1e-3)
+    assert figures["first_trial_error_lsb"] == pytest.approx(expected_error(0.1205, 4e-9), rel=2e-3)
+    assert figures["msb_settling_lsb"] == figures["first_trial_error_lsb"]
+    # plates that leave tracking at the input leave the row to the later trials
+    table, decide, tclk = settle_table(taus)
+    figures = blocks.settle_figures(Runner(f"tclk = {tclk}\ndecide = {decide}\n"), "h", "n")
+    assert figures["msb_settling_lsb"] == figures["msb_error_lsb"]
