@@ -3,7 +3,7 @@
 PDK_ROOT ?= /opt/pdk
 KLAYOUT_BATCH = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-DRAWN_CELLS := rdac cdac preamp latch
+DRAWN_CELLS := rdac cdac preamp latch bias
 
 .PHONY: layout extracted layout-png
 
@@ -33,7 +33,11 @@ build/layout/preamp.gds build/layout/latch.gds &: layout/comparator.py layout/he
 	@mkdir -p build/layout
 	$(KLAYOUT_BATCH) -r layout/comparator.py
 
-layout-png: doc/rdac_layout.png doc/cdac_layout.png doc/comparator_layout.png
+build/layout/bias.gds: layout/bias.py layout/helpers.py circuits/bias.spice
+	@mkdir -p build/layout
+	$(KLAYOUT_BATCH) -r layout/bias.py
+
+layout-png: doc/rdac_layout.png doc/cdac_layout.png doc/comparator_layout.png doc/bias_layout.png
 
 doc/rdac_layout.png: layout/plot_rdac.py layout/plot_helpers.py build/layout/rdac.gds
 	$(KLAYOUT_BATCH) -r layout/plot_rdac.py
@@ -43,3 +47,6 @@ doc/cdac_layout.png: layout/plot_cdac.py layout/plot_helpers.py build/layout/cda
 
 doc/comparator_layout.png: layout/plot_comparator.py layout/plot_helpers.py build/layout/preamp.gds build/layout/latch.gds
 	$(KLAYOUT_BATCH) -r layout/plot_comparator.py
+
+doc/bias_layout.png: layout/plot_bias.py layout/plot_helpers.py build/layout/bias.gds
+	$(KLAYOUT_BATCH) -r layout/plot_bias.py

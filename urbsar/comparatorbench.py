@@ -26,10 +26,16 @@ PRINTED = (("input_uv", "comparator_uv_rms", 1.0), ("preamp_uv", "preamp_uv_rms"
            ("trim_range_high_mv", "trim_range_high_mv", 1.0), ("trim_step_mv", "trim_step_mv", 1.0))
 
 
-def cells_with_bias(folder, netlist):
-    """Write and return a netlist of the cells under test and the bias, which is not drawn yet."""
+# The drawn bias's extraction, which signoff/bias.toml signs off and make extracted writes
+DRAWN_BIAS = ROOT / "build" / "extracted" / "bias.merged.spice"
+
+
+def cells_with_bias(folder, netlist, bias=ROOT / "circuits" / "bias.spice"):
+    """Write and return a netlist of the cells under test and the bias."""
+    if not Path(bias).is_file():
+        raise BlockError(f"{bias} is missing (make extracted)")
     path = Path(folder) / "comparator_cells.spice"
-    path.write_text(f".include {netlist}\n.include {ROOT / 'circuits' / 'bias.spice'}\n")
+    path.write_text(f".include {netlist}\n.include {bias}\n")
     return path
 
 
@@ -62,7 +68,7 @@ def main(argv=None):
         print(f"error: {problem}", file=sys.stderr)
         return 2
     try:
-        netlist = cells_with_bias(bench.folder, Path(bench.netlist).resolve())
+        netlist = cells_with_bias(bench.folder, Path(bench.netlist).resolve(), DRAWN_BIAS)
         runner = blocks.Runner(bench.folder)
         figures = measure(runner, str(Path(bench.header).resolve()), str(netlist), bench.vdd)
         lines = printed_lines(figures)
