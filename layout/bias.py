@@ -177,35 +177,30 @@ def main():
     # Mirror: the core's two PMOS and the output, interdigitated pairs between dummies
     names = ["xmp1", "xmpo", "xmp2"]
     pmos_row = Row("pmos", False, channels={"below": "p"}, well=True)
-    end = pmos_row.pack([tie("ntap", vdd), mirror(drawing, [devices[n] for n in names]), tie("ntap", vdd)], 0.0)
+    pmos_end = pmos_row.pack([tie("ntap", vdd), mirror(drawing, [devices[n] for n in names]), tie("ntap", vdd)], 0.0)
 
-    # Core under the mirror
-    nmos_row = Row("nmos", True, channels={"above": "n"})
-    units = sorted(n for n in devices if n.startswith("xmn2"))
-    names += ["xmn1"] + units
-    parts = core(drawing, devices["xmn1"], [devices[n] for n in units])
-    end = max(end, nmos_row.pack([tie("ptap", vss)] + parts + [tie("ptap", vss)], 0.0))
-
-    # Start-up apart, at the right of both transistor rows
-    names += ["xms1", "xms2", "xmss", "xmsk"]
-    pmos_row.pack([pull_up(drawing, devices["xms1"], devices["xms2"]), tie("ntap", vdd)], end + GROUP_GAP)
-    nmos_row.pack([single(drawing, devices["xmss"]), single(drawing, devices["xmsk"]), tie("ptap", vss)],
-                  end + GROUP_GAP)
-
-    # Resistor: one row of units under the core
+    # Core under the mirror, and the resistor's row of units beside it
     resistors = [n for n in devices if devices[n]["model"] == "rppd"]
     if len(resistors) != 1:
         fail("the core must have one rppd resistor")
-    names += resistors
-    resistor_row = Row("resistor", True, channels={"above": "r"})
-    resistor_row.pack([tie("ptap", vss), string(drawing, devices[resistors[0]], vss), tie("ptap", vss)], 0.0)
+    nmos_row = Row("nmos", True, channels={"above": "n"})
+    units = sorted(n for n in devices if n.startswith("xmn2"))
+    names += ["xmn1"] + units + resistors
+    parts = core(drawing, devices["xmn1"], [devices[n] for n in units])
+    parts += [tie("ptap", vss), string(drawing, devices[resistors[0]], vss)]
+    nmos_end = nmos_row.pack([tie("ptap", vss)] + parts + [tie("ptap", vss)], 0.0)
+
+    # Start-up apart, at the right of each row
+    names += ["xms1", "xms2", "xmss", "xmsk"]
+    pmos_row.pack([pull_up(drawing, devices["xms1"], devices["xms2"]), tie("ntap", vdd)], pmos_end + GROUP_GAP)
+    nmos_row.pack([single(drawing, devices["xmss"]), single(drawing, devices["xmsk"]), tie("ptap", vss)],
+                  nmos_end + GROUP_GAP)
 
     missing = sorted(set(devices) - set(names))
     if missing:
         fail(f"devices not drawn: {missing}")
-    rows = [pmos_row, nmos_row, resistor_row]
-    stack = [("row", pmos_row), ("channel", "p"), ("channel", "n"), ("row", nmos_row), ("channel", "r"),
-             ("row", resistor_row)]
+    rows = [pmos_row, nmos_row]
+    stack = [("row", pmos_row), ("channel", "p"), ("channel", "n"), ("row", nmos_row)]
     wire(drawing, rows, stack, ports)
     box = drawing.write(OUTPUT)
     print(f"bias: wrote {OUTPUT}, {box.width():.1f} x {box.height():.1f} um = {box.area():.0f} um2")
