@@ -1,7 +1,7 @@
 # Own rule checks on the drawn cells
 
 RULES_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
-DRAWN := rdac cdac preamp latch
+DRAWN := rdac cdac preamp latch bias
 
 .PHONY: rules
 
