@@ -219,6 +219,36 @@ The sampler's on-resistance varies by 450 Ohm at ss_cold
    signoff sim on a copy of the tree, 2026-12-25); the bootstrapped switch of later work would
    remove the rest.
 
+Bias
+----
+
+The drawn bias's first DRC run failed M2.c1 at its dummy resistors
+   The first drawing of layout/bias.py kept a Via1 on the far head of each shorted dummy rppd
+   unit, whose far head is tied to its near head in Metal1 and has no Metal2. KLayout's deck
+   reported M2.c1 at (1.71, -31.29) and (8.71, -31.29) um (``signoff run signoff/bias.toml``,
+   2026-12-25). The far head's Via1 is no longer drawn, and the next run had zero DRC errors with
+   LVS still matching.
+
+Four resistor units lower the drawn bias's current by about 1.5 %
+   The core resistor (rppd, w = 0.5 um, l = 54 um) is drawn as one row of four 13.5 um units in
+   series. LVS merges series resistors, so it matches the schematic's single device, but the
+   extraction simulates four units, and the kit's rppd model adds a head resistance at each end
+   of each unit. The drawn bias gives 2.244 uA into the preamp's mirror at tt against 2.279 uA on
+   the schematic (``signoff sim signoff/urbsar.toml startup --corner tt``, with and without
+   ``--schematic``, commit b605d29). The preamp's tail current falls by the same share: 9.86,
+   17.19 and 26.21 uA at ss_cold, tt and ff_hot against 10.00, 17.45 and 26.63 uA
+   (``signoff sim signoff/bias.toml bias_startup``). The start-up row reads 0 us at every corner
+   either way.
+
+A schematic fault no longer reached a drawn cell without a build
+   Once the bias is simulated from its extraction, tests/faults/bias_startup.patch, which moves
+   the kick device's drain from vp to vn in circuits/bias.spice, would change nothing that the
+   converter simulates. The fault now rebuilds the bias's extraction (its ``build`` line in
+   signoff/urbsar.toml). layout/bias.py takes every device's nets from the schematic, so the
+   redrawn bias carries the slip and LVS still matches. The faulted converter's startup row then
+   reads 119 us at ss_cold, where the bias never starts, and 0 us at tt and ff_hot, and the bias's
+   own bench reads 119 us at ss_cold too (a patched copy of the tree, signoff sim, 2026-12-25).
+
 Comparator
 ----------
 
