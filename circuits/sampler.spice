@@ -87,8 +87,10 @@ xfollow x gate cbot vss sg13_lv_nmos w=0.5u l=0.13u
 * the boosted line's swing off xdischarge; gateprot sits on vdd while tracking, so that
 * xprotect sees vin from drain to source there and not vin + vth
 * xprotect four times xdischarge, so that gateprot falls little while the line discharges
+* xdischarge at 0.5u/0.5u lets the line fall over about 1 ns, so that most of the channel charge
+* leaves through vin and not onto the floating plates (43 mV left at vin = 0 against 80 mV)
 xprotect gate vdd gateprot vss sg13_lv_nmos w=4u l=0.13u
-xdischarge gateprot hold vss vss sg13_lv_nmos w=1u l=0.13u
+xdischarge gateprot hold vss vss sg13_lv_nmos w=0.5u l=0.5u
 xprotlift gateprot hold vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 
 * conv interlock: a copy of the gate line clamped at vdd - vth, so that no logic gate sees
@@ -102,7 +104,10 @@ xofftp gateoff track gateoffmid vdd sg13_lv_pmos w=0.3u l=0.13u
 xoffinv gateoff gateon vdd vss sampler_inv
 
 * conv rises once the gate line is low, and stays high during cal
-xconvgate samplebuf calb gateon convraw vdd vss sampler_aoi21
+* two long-channel inverters hold conv back about 0.3 ns, until the compensation line is up
+xgatedly1 gateon gateondly1 vdd vss sampler_inv l=0.5u
+xgatedly2 gateondly1 gateondly vdd vss sampler_inv l=0.5u
+xconvgate samplebuf calb gateondly convraw vdd vss sampler_aoi21
 xconvbuf1 convraw convb vdd vss sampler_inv
 xconvbuf2 convb conv vdd vss sampler_inv wn=0.5u wp=1u
 
@@ -117,6 +122,27 @@ xbn2 bp2 gate vin vss sg13_lv_nmos w=4u l=0.13u ng=8
 xbn3 bp3 gate vin vss sg13_lv_nmos w=8u l=0.13u ng=16
 xbn4 bp4 gate vin vss sg13_lv_nmos w=16u l=0.13u ng=32
 xbn5 bp5 gate vin vss sg13_lv_nmos w=1u l=0.13u ng=2
+
+* feedthrough compensation
+* The falling gate line pushes the floating plates down by about 40 mV + 220 mV x vin at tt
+* (60 to 300 mV). A line that rises from 0 to vin as the segments open lifts them back through
+* 38 fF of MIM spread over bp1 to bp4 (the plates share the top plate, so bp0 and bp5, below
+* the MIM's 1.14 um minimum, need none of their own), and 6 fF from gateoff, which rises by vdd
+* at the same time and stays up, takes the rest. The line floats once conv has closed the
+* cdac's switches, so that its MIM does not load vrefn in the MSB trials.
+xliftgate gateon convdly liften vdd vss sampler_nor2
+xliftinv liften liftenb vdd vss sampler_inv
+xconvdly1 conv convdlyb vdd vss sampler_inv
+xconvdly2 convdlyb convdly vdd vss sampler_inv
+xliftn lift liften vin vss sg13_lv_nmos w=2u l=0.13u
+xliftp lift liftenb vin vdd sg13_lv_pmos w=4u l=0.13u
+xliftgnd lift gateon vss vss sg13_lv_nmos w=1u l=0.13u
+* Metal5 plate on the driven side
+xcomp4 bp4 lift cap_cmim w=3.48u l=3.48u
+xcomp3 bp3 lift cap_cmim w=2.44u l=2.44u
+xcomp2 bp2 lift cap_cmim w=1.72u l=1.72u
+xcomp1 bp1 lift cap_cmim w=1.19u l=1.19u
+xconst bp4 gateoff cap_cmim w=1.95u l=1.95u
 
 * vin rail to the segments, about 150 um
 cwvin vin vss 15f
