@@ -525,6 +525,119 @@ def segment_weights(array_text, header, temp):
     return np.array([sum(unit_capacitance(model, w, l, temp) for w, l in units[index]) for index in range(SEGMENTS)])
 
 
+# The model's block run
+
+MODEL_LEVELS = tuple(round(0.05 * index, 6) for index in range(21))
+
+
+def model_stimulus():
+    """Return the model deck's windows, its level windows' count, and its vin, sample, cal and sink points.
+
+    The levels come first, from the top of the range down, the first as cal falls; the ramps
+    follow as in the clocked deck. The sinks run while a level is tracked, from RON_SINK_AFTER,
+    and the source is raised by their drop in its 200 Ohm so that vin sits on each level.
+    """
+    lift = SEGMENTS * RON_CURRENT * SOURCE_OHM
+    levels = [round(level + lift, 6) for level in MODEL_LEVELS[::-1]]
+    ups = [(level, SLOPE) for level in RAMP_STARTS]
+    downs = [(round(1.0 - level, 6), -SLOPE) for level in RAMP_STARTS]
+    shapes = [(level, 0.0) for level in levels] + ups + downs
+    windows = schedule([0.0] + [HOLD] * (len(shapes) - 1))
+    sink = [(0.0, 0)]
+    for begin, end in windows[:len(levels)]:
+        sink += [(begin + RON_SINK_AFTER, 0), (begin + RON_SINK_AFTER + EDGE, RON_CURRENT), (end, RON_CURRENT),
+                 (end + EDGE, 0)]
+    return (windows, len(levels), source_points(windows, shapes), logic_points(windows),
+            logic_points([], start_high_until=START), sink)
+
+
+def segment_resistances(table, vdd, count, current=RON_CURRENT):
+    """Return (vin, per-segment on-resistance rows, parallel on-resistance) of the first count windows, vin ascending."""
+    time, vin = column(table, "time"), column(table, "vin")
+    ends = window_ends(table, vdd)
+    if ends.size < count:
+        raise SamplerError(f"{ends.size} track windows where {count} levels were driven")
+    instants = ends[:count] - READ_EARLY
+    inputs = value_at(time, vin, instants)
+    rows = np.array([(inputs - value_at(time, column(table, f"bp{index}"), instants)) / current
+                     for index in range(SEGMENTS)])
+    if np.any(rows <= 0):
+        raise SamplerError("a sampler segment shows no positive on-resistance")
+    order = np.argsort(inputs)
+    rows = rows[:, order]
+    return inputs[order], rows, 1 / np.sum(1 / rows, axis=0)
+
+
+def ramp_unit_capacitance(table, low=0.1, high=1.0):
+    """Return the unit capacitance from its current on the ramp, C = -i / (dv/dt)."""
+    time, drive, current = column(table, "time"), column(table, "unitsrc"), column(table, "i(vunit)")
+    inside = (drive > low) & (drive < high)
+    if np.count_nonzero(inside) < 5:
+        raise SamplerError("the unit capacitor's ramp has too few points")
+    slope = np.polyfit(time[inside], drive[inside], 1)[0]
+    return float(-np.mean(current[inside]) / slope)
+
+
+def header_vdd(header_text):
+    match = re.search(r"(?im)^\.param\s+vdd\s*=\s*([0-9.eE+-]+)\s*$", header_text)
+    if not match:
+        raise SamplerError("the header sets no vdd")
+    return float(match.group(1))
+
+
+def model_sampler_figures(runner, header, netlist, temp):
+    """Return the sampler's figures for the model from one clocked run, boosted in every window.
+
+    The keys are those of blocks.sampler_figures, with the plates' drop at conv and the boost.
+    """
+    header_text = Path(header).read_text(errors="replace")
+    netlist_text = Path(netlist).read_text(errors="replace")
+    vdd = header_vdd(header_text)
+    units = array_units(netlist_text)
+    first = next(iter(units.values()))[0]
+    model = kit_cap_model(header_text)
+    windows, count, vin, sample, cal, sink = model_stimulus()
+    stop = windows[-1][1] + HOLD
+    runner.run("sampler", fill("sampler.sp", header=header, netlist=netlist, root=ROOT, unit_w=f"{first[0]:.6g}",
+                               unit_l=f"{first[1]:.6g}", vin=pwl(vin), sample=pwl(sample), cal=pwl(cal), sink=pwl(sink),
+                               stop=f"{stop:.6e}"), ["sampler_clocked.dat"])
+    table = read_table(runner.folder / "sampler_clocked.dat")
+    inputs, segments, parallel = segment_resistances(table, vdd, count)
+    if len(segments) != len(units):
+        raise SamplerError(f"the run has {len(segments)} segments where the array has {len(units)}")
+
+    # unit capacitance: simulated, against the kit's parameters
+    simulated = ramp_unit_capacitance(table)
+    expected = unit_capacitance(model, *first, temp)
+    if abs(simulated / expected - 1) > 0.01:
+        raise SamplerError(f"the simulated unit is {simulated:.4e} F where the kit's parameters give {expected:.4e} F")
+    segment_c = [sum(unit_capacitance(model, w, l, temp) for w, l in sizes) for sizes in units.values()]
+
+    delays, offsets = tracking_lags(table, vdd, segment_c, MODEL_LEVELS, skip=count)
+    drops = plate_drops(table, vdd, segment_c)
+    drive = gate_drive(table, vdd)
+    return {
+        "sampler_vin_v": [round(float(value), 6) for value in inputs],
+        "sampler_ron_ohm": [round(float(value), 3) for value in parallel],
+        "sampler_segment_units": [len(sizes) for sizes in units.values()],
+        "sampler_segment_ron_ohm": [[round(float(value), 3) for value in row] for row in segments],
+        "sampler_source_ohm": SOURCE_OHM,
+        "c_unit_f": expected,
+        "c_unit_simulated_f": simulated,
+        "segment_c_f": segment_c,
+        "c_sample_f": sum(segment_c),
+        "track_delay_vin_v": [float(value) for value in MODEL_LEVELS],
+        "track_delay_s": [float(value) for value in delays],
+        "track_delay_span_s": float(np.ptp(delays)),
+        "track_offset_v": [float(value) for value in offsets],
+        "track_slope_v_per_s": SLOPE,
+        "sampler_plate_drop_v": [float(value) for value in drops],
+        "sampler_plate_drop_worst_v": worst(drops),
+        "sampler_boost_v": [float(value) for value in drive],
+        "sampler_boost_min_v": float(drive.min()),
+    }
+
+
 # Runs
 
 def ron_run(runner, bench):
