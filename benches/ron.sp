@@ -5,6 +5,10 @@
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .param vdd=1.2
 
+* KLU factors the extracted string and mux, which stay in the matrix through the sampler's
+* transient
+.option klu
+
 .include ../circuits/sampler.spice
 .include ../circuits/rdac.spice
 
@@ -17,15 +21,21 @@ rrefl vrefl 0 10
 vvcm vcmsrc 0 0.5
 rvcm vcmsrc vcm 100
 
-* sampler tracking, every segment tied to one node
-vin vinsrc 0 0
+* sampler, every segment tied to one node: calibration charges the bootstrap capacitor until
+* 60 ns, then 21 track windows of 83 ns, each after a 40 ns hold, step vin from 1.0 V down to 0
+* in 50 mV steps, the first at once after calibration; a 10 uA sink runs while tracking
+vin vinsrc 0 pwl(0 1.0 178n 1.0 178.1n 0.95 301n 0.95 301.1n 0.9 424n 0.9 424.1n 0.85 547n 0.85
++ 547.1n 0.8 670n 0.8 670.1n 0.75 793n 0.75 793.1n 0.7 916n 0.7 916.1n 0.65 1039n 0.65 1039.1n 0.6
++ 1162n 0.6 1162.1n 0.55 1285n 0.55 1285.1n 0.5 1408n 0.5 1408.1n 0.45 1531n 0.45 1531.1n 0.4
++ 1654n 0.4 1654.1n 0.35 1777n 0.35 1777.1n 0.3 1900n 0.3 1900.1n 0.25 2023n 0.25 2023.1n 0.2
++ 2146n 0.2 2146.1n 0.15 2269n 0.15 2269.1n 0.1 2392n 0.1 2392.1n 0.05 2515n 0.05 2515.1n 0.0)
 rin vinsrc vin 200
-vsample samplesrc 0 {vdd}
+vsample samplesrc 0 pulse(0 {vdd} 60n 0.1n 0.1n 83n 123n)
 rsample samplesrc sample 100
-vcal calsrc 0 0
+vcal calsrc 0 pwl(0 {vdd} 60n {vdd} 60.1n 0)
 rcal calsrc cal 100
 xsampler vin vcm top bp bp bp bp bp bp sample cal conv vdd 0 sampler
-itrack bp 0 1u
+itrack bp 0 pulse(0 10u 70n 0.1n 0.1n 73n 123n)
 cload conv 0 5f $ cdac conv input
 
 * tap index swept by vtap, select k high when the index is k
@@ -102,12 +112,31 @@ ipmux vrefp 0 1u
 .control
 set num_threads=1
 
-* sampler: parallel of all six segments, vin 0 to 1.0 V
-dc vin 0 1.0 0.01
-let rsampler = (v(vin) - v(bp)) / 1u
-let sampler_max_ohm = vecmax(rsampler)
-let sampler_min_ohm = vecmin(rsampler)
-print sampler_max_ohm sampler_min_ohm
+* sampler: parallel of all six segments, read 1 ns before each track window ends
+tran 0.1n 2.64u
+linearize v(vin) v(bp) v(xsampler.gate)
+let sampler_max_ohm = 0
+let sampler_min_ohm = 1e9
+let sampler_boost_min_v = 10
+let k = 0
+while k < 21
+  let at = (60n + k * 123n + 82n) / 0.1n
+  let r = (v(vin)[at] - v(bp)[at]) / 10u
+  let drive = v(xsampler.gate)[at] - v(vin)[at]
+  let level = v(vin)[at]
+  echo "vin $&level: $&r Ohm, gate $&drive V above vin"
+  if r > sampler_max_ohm
+    let sampler_max_ohm = r
+  end
+  if r < sampler_min_ohm
+    let sampler_min_ohm = r
+  end
+  if drive < sampler_boost_min_v
+    let sampler_boost_min_v = drive
+  end
+  let k = k + 1
+end
+print sampler_max_ohm sampler_min_ohm sampler_boost_min_v
 
 * tap mux: tap k to vrefn for k = 0..31 and tap k+1 to vrefp, group switch included
 dc vtap 0 31 1
