@@ -44,6 +44,9 @@ xtopdrvp topn topp vdd vss sampler_inv
 * sets the gap between top and bottom opening, 0.5 ns at ff_hot
 xdelay1 sampleb d1 vdd vss sampler_inv wn=0.3u wp=0.6u l=1u
 xdelay2 d1 d2 vdd vss sampler_inv wn=0.3u wp=0.6u l=1u
+* about 15 fF of gate on d1: sampleb's edge reaches d1 through xdelay1's long gate, which took
+* d1 0.31 V above vdd and 0.26 V below vss at ff_hot (1.63 V on xdelay2's gate)
+xd1load vss d1 vss vss sg13_lv_nmos w=1u l=1u
 
 * booster enable, held off while cal is high, so the capacitor charges through reset and
 * calibration and the first track after cal_done is boosted
