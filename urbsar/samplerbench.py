@@ -1,19 +1,4 @@
-"""Bootstrapped sampler: on-resistance, tracking, stress and hold steps
-
-Every tracking measurement follows a hold that charges the bootstrap capacitor, in windows no
-longer than the converter's 83 ns, because a DC sweep or a run that starts tracking finds the
-capacitor empty and measures an unboosted NMOS.
-
-The top plate's error from the booster's turn-off is read in two static windows (vin = 0 and
-1.0 V) whose vrefn equals the input, so that the plates hardly move when conv puts them on
-vrefn. The top plate is read twice: at the instant the gate line starts to fall, when the
-top-plate switch has opened and left its own charge but the booster has not yet moved, and
-once the plates have settled on vrefn. Their difference, less the array's attenuation times
-the plates' own small move between the two instants, is the charge that everything after the
-top switch put on the floating top plate (the booster's edges, the segments' gate line and
-the array's conv edge), referred to the input through the attenuation. The attenuation is
-measured in the same record by a step of vrefn while the plates sit on it.
-"""
+"""Bootstrapped sampler: on-resistance, tracking, stress and hold steps"""
 
 import argparse
 import math
@@ -24,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from .benchenv import SetupError, bench_environment
-from .blocks import (BlockError, Runner, array_units, fill, joined_lines, kit_cap_model, printed_values,
+from .blocks import (BlockError, Runner, array_units, fill, joined_lines, kit_cap_model,
                      unit_capacitance)
 from .waves import WaveError, column, crossings, read_table, value_at
 
@@ -123,7 +108,11 @@ def save_names(nodes):
 
 
 def ron_deck(header, netlist):
-    """Return the on-resistance deck: one level a window, every segment on one node, a sink while tracking."""
+    """Return the on-resistance deck: one level a window, every segment on one node, a sink while tracking.
+
+    Each level follows a hold that charges the bootstrap capacitor, because a DC sweep, or a
+    run that starts tracking, finds the capacitor empty and measures an unboosted NMOS.
+    """
     windows = schedule([0.0] + [HOLD] * (len(RON_LEVELS) - 1))
     sink = [(0.0, 0)]
     for begin, end in windows:
@@ -426,9 +415,16 @@ def attenuation(table, vdd, weights):
 def top_errors(table, vdd, weights, gain, count=len(STATIC_LEVELS)):
     """Return the input-referred top-plate error of the first count windows, in LSB.
 
-    The top plate is read when the gate line starts to fall and once the plates have sat on
-    vrefn for PLATES_SETTLED after conv's rise; what the plates' own move explains through the
-    attenuation is taken off. A top plate left high reads as an input below the true one.
+    The static windows' vrefn equals their input (0 and 1.0 V), so the plates hardly move
+    when conv puts them on vrefn. The top plate is read twice: when the gate line starts to
+    fall, once the top-plate switch has opened and left its own charge but before the booster
+    has moved, and after the plates have sat on vrefn for PLATES_SETTLED past conv's rise.
+    The difference, less the attenuation times the plates' own small move between the two
+    instants, is the charge that everything after the top switch put on the floating top plate
+    (the booster's edges and the gate line, and the array's conv edge), referred to the input
+    through the attenuation, which the same record measures with a step of vrefn. A top plate
+    left high reads as an input below the true one. 1 fF planted between the gate line and
+    the top plate reads 1.70 and 3.05 LSB at vin = 0 and 1.0 V at ff_hot.
     """
     time, top = column(table, "time"), column(table, "top")
     plates = weighted_plates(table, weights)
