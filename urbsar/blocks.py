@@ -19,7 +19,6 @@ DECKS = ROOT / "benches" / "model"
 LSB = 1.0 / 1024
 VCM = 0.5
 TCLK = 41.6667e-9
-SOURCE_OHM = 200.0
 PREFIX = "block_"
 
 # trim codes, and the staircase of each around its expected trip, in volts
@@ -286,99 +285,14 @@ def column(table, name):
 
 # sampler
 
-def segment_resistance(table, current=1e-6):
-    """Return (vin, per-segment on-resistance rows, parallel on-resistance) of the sampler's dc sweep."""
-    vin = column(table, "vin")
-    segments = sorted(int(name[2:]) for name in table if re.fullmatch(r"bp\d+", name))
-    if not segments:
-        raise BlockError("the sampler sweep has no bottom-plate column")
-    resistance = np.array([(vin - column(table, f"bp{index}")) / current for index in segments])
-    if np.any(resistance <= 0):
-        raise BlockError("a sampler segment shows no positive on-resistance")
-    return vin, resistance, 1 / np.sum(1 / resistance, axis=0)
-
-
-def ramp_unit_capacitance(table, low=0.1, high=1.0):
-    """Return the unit capacitance from its current on the ramp, C = -i / (dv/dt)."""
-    time, drive, current = column(table, "time"), column(table, "unitsrc"), column(table, "i(vunit)")
-    inside = (drive > low) & (drive < high)
-    if np.count_nonzero(inside) < 5:
-        raise BlockError("the unit capacitor's ramp has too few points")
-    slope = np.polyfit(time[inside], drive[inside], 1)[0]
-    return float(-np.mean(current[inside]) / slope)
-
-
-def tracking_delay(table, weights, levels, vcm=VCM):
-    """Return (delay, offset) of the sampled charge against the source at the given input levels.
-
-    The sampled voltage is the charge of the bottom plates against the top plate, weighted by
-    each segment's capacitance, plus the common mode that the top plate is held at. The source
-    ramps up and then down, so at each level the mean of the two lags is the delay. The offset
-    is the part of the error that keeps its sign when the slope turns, at the ramp's slope:
-    leakage onto the bottom plates, or a top-plate switch that conducts unequally in the two
-    directions of its current.
-    """
-    time, source, top = column(table, "time"), column(table, "vinsrc"), column(table, "top")
-    weights = np.asarray(weights, dtype=float)
-    plates = np.array([column(table, f"bp{index}") for index in range(len(weights))])
-    error = source - (weights @ (plates - top) / weights.sum() + vcm)
-    turn = int(np.argmax(source))
-    lags = []
-    for part in (slice(0, turn + 1), slice(turn, None)):
-        span, along, wrong = time[part], source[part], error[part]
-        inside = (along > min(levels) - 0.04) & (along < max(levels) + 0.04)
-        if np.count_nonzero(inside) < 10:
-            raise BlockError("the sampler's ramps do not cover the input range")
-        slope = np.polyfit(span[inside], along[inside], 1)[0]
-        order = np.argsort(along[inside])
-        if np.any(np.diff(along[inside][order]) <= 0) or abs(slope) < 1e3:
-            raise BlockError("the sampler's ramps do not move steadily over the input range")
-        lags.append((np.interp(levels, along[inside][order], wrong[inside][order]), slope))
-    (rise, up), (fall, down) = lags
-    if up <= 0 or down >= 0:
-        raise BlockError("the sampler's source does not ramp up and then down")
-    return (rise / up + fall / down) / 2, (rise + fall) / 2
-
-
 def sampler_figures(runner, header, netlist, temp):
-    units = array_units(Path(netlist).read_text(errors="replace"))
-    first = next(iter(units.values()))[0]
-    model = kit_cap_model(Path(header).read_text(errors="replace"))
-    runner.run("sampler", fill("sampler.sp", header=header, netlist=netlist, root=ROOT,
-                               unit_w=f"{first[0]:.6g}", unit_l=f"{first[1]:.6g}"), ["sampler_dc.dat", "sampler_ramp.dat"])
-    vin, segments, parallel = segment_resistance(read_sweep(runner.folder / "sampler_dc.dat"))
-    if len(segments) != len(units):
-        raise BlockError(f"the sweep has {len(segments)} segments where the array has {len(units)}")
+    """Return the sampler's figures from its clocked run, each taken while the switch is boosted."""
+    from .samplerbench import SamplerError, model_sampler_figures
 
-    # unit capacitance: simulated, against the kit's parameters
-    ramp = read_sweep(runner.folder / "sampler_ramp.dat")
-    simulated = ramp_unit_capacitance(ramp)
-    expected = unit_capacitance(model, *first, temp)
-    if abs(simulated / expected - 1) > 0.01:
-        raise BlockError(f"the simulated unit is {simulated:.4e} F where the kit's parameters give {expected:.4e} F")
-    segment_c = [sum(unit_capacitance(model, w, l, temp) for w, l in sizes) for sizes in units.values()]
-
-    levels = np.round(np.linspace(0, 1.0, 21), 6)
-    delays, offsets = tracking_delay(ramp, segment_c, levels)
-    time, source = column(ramp, "time"), column(ramp, "vinsrc")
-    rising = (source > 0) & (source < 1.0) & (time < time[np.argmax(source)])
-    slope = float(np.polyfit(time[rising], source[rising], 1)[0])
-    return {
-        "sampler_vin_v": [round(float(value), 6) for value in vin],
-        "sampler_ron_ohm": [round(float(value), 3) for value in parallel],
-        "sampler_segment_units": [len(sizes) for sizes in units.values()],
-        "sampler_segment_ron_ohm": [[round(float(value), 3) for value in row] for row in segments],
-        "sampler_source_ohm": SOURCE_OHM,
-        "c_unit_f": expected,
-        "c_unit_simulated_f": simulated,
-        "segment_c_f": segment_c,
-        "c_sample_f": sum(segment_c),
-        "track_delay_vin_v": [float(value) for value in levels],
-        "track_delay_s": [float(value) for value in delays],
-        "track_delay_span_s": float(np.ptp(delays)),
-        "track_offset_v": [float(value) for value in offsets],
-        "track_slope_v_per_s": slope,
-    }
+    try:
+        return model_sampler_figures(runner, header, netlist, temp)
+    except SamplerError as problem:
+        raise BlockError(f"sampler: {problem}") from None
 
 
 # settling

@@ -141,68 +141,6 @@ def test_read_sweep_and_garbled_table():
 
 # sampler
 
-def test_segment_resistance():
-    vin, segments, parallel = blocks.segment_resistance(blocks.read_sweep(CASES / "sampler_dc.dat"))
-    assert vin == pytest.approx([0, 0.5, 1.0])
-    assert segments[:, 1] == pytest.approx([2000, 1000, 500])
-    assert parallel[1] == pytest.approx(1 / (1 / 2000 + 1 / 1000 + 1 / 500))
-    assert segments[:, 2] == pytest.approx([1000, 500, 250])
-
-
-def test_segment_resistance_refuses_a_reversed_drop():
-    table = blocks.read_sweep(CASES / "sampler_dc.dat")
-    table["bp1"] = table["vin"] + 1e-3
-    with pytest.raises(BlockError):
-        blocks.segment_resistance(table)
-
-
-def ramp_table(delay_of, weights=(1, 2, 1), slope=2.5e6, top=0.5016, offset_of=lambda v: 0 * v):
-    """Bottom plates that lag a source ramping up and down by a delay, and sit off it by an offset."""
-    time = np.linspace(0, 900e-9, 9001)
-    source = np.where(time < 460e-9, np.clip(-0.05 + slope * (time - 20e-9), -0.05, None),
-                      1.05 - slope * (time - 460e-9))
-    direction = np.where(time < 460e-9, 1.0, -1.0)
-    table = {"time": time, "vinsrc": source, "top": np.full_like(time, top)}
-    for index in range(len(weights)):
-        table[f"bp{index}"] = source - direction * slope * delay_of(source, index) - offset_of(source) + top - 0.5
-    table["unitsrc"] = np.clip(1.1 * (time - 20e-9) / 440e-9, 0, 1.1)
-    table["i(vunit)"] = np.where((time > 20e-9) & (time < 460e-9), -25e-15 * 1.1 / 440e-9, 0.0)
-    return table
-
-
-def test_tracking_delay_follows_the_input():
-    levels = np.linspace(0, 1.0, 11)
-    table = ramp_table(lambda v, index: 1e-9 + 0.1e-9 * np.sin(np.pi * v))
-    delay, offset = blocks.tracking_delay(table, [1, 2, 1], levels)
-    assert delay == pytest.approx(1e-9 + 0.1e-9 * np.sin(np.pi * levels), abs=2e-13)
-    assert offset == pytest.approx(np.zeros(11), abs=1e-7)
-
-
-def test_tracking_offset_is_told_from_delay():
-    levels = np.array([0.0, 0.5, 1.0])
-    table = ramp_table(lambda v, index: np.full_like(v, 1e-9), offset_of=lambda v: 100e-6 * (0.5 - v))
-    delay, offset = blocks.tracking_delay(table, [1, 2, 1], levels)
-    assert delay == pytest.approx(np.full(3, 1e-9), rel=1e-4)
-    assert offset == pytest.approx([50e-6, 0, -50e-6], abs=1e-7)
-
-
-def test_tracking_delay_weights_segments_by_capacitance():
-    table = ramp_table(lambda v, index: np.full_like(v, [1e-9, 2e-9, 4e-9][index]))
-    assert blocks.tracking_delay(table, [1, 2, 1], [0.5])[0][0] == pytest.approx((1 + 4 + 4) / 4 * 1e-9, rel=1e-6)
-    assert blocks.tracking_delay(table, [1, 1, 2], [0.5])[0][0] == pytest.approx((1 + 2 + 8) / 4 * 1e-9, rel=1e-6)
-
-
-def test_tracking_needs_both_ramps():
-    table = ramp_table(lambda v, index: np.full_like(v, 1e-9))
-    half = {name: values[:4500] for name, values in table.items()}
-    with pytest.raises(BlockError):
-        blocks.tracking_delay(half, [1, 2, 1], [0.0, 1.0])
-
-
-def test_unit_capacitance_from_its_ramp():
-    assert blocks.ramp_unit_capacitance(ramp_table(lambda v, index: 0 * v)) == pytest.approx(25e-15, rel=1e-6)
-
-
 # settling
 
 def settle_table(taus, attenuation=0.9, decide=19.49e-9, tclk=41.6667e-9, drop=0.0):
