@@ -53,6 +53,10 @@ iprobe 0 vrefn dc 0 ac 1
 * it one. Its admittance at 1 MHz is 1e-4 of the array's.
 rbleed top vcm 1g noisy=0
 
+* The sampler's compensation line floats by design once conv is high, with only off devices to
+* it, so a 1e12 Ohm shunt on every node gives it an operating point at ss_cold.
+.option rshunt=1e12
+
 * 1 runs the top plate's noise after the loads, 0 stops after them
 .csparam noise_run = @NOISE_RUN@
 
