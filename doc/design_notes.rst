@@ -219,6 +219,52 @@ The sampler's on-resistance varies by 450 Ohm at ss_cold
    signoff sim on a copy of the tree, 2026-12-25); the bootstrapped switch of later work would
    remove the rest.
 
+The DC on-resistance deck measured an unboosted switch
+   A DC sweep, or a transient that starts tracking at t = 0, finds the bootstrap capacitor empty.
+   The ron bench then read 234.9 kOhm at tt, the NMOS with its gate at vdd (``signoff sim
+   signoff/urbsar.toml ron``, 2026-12-26). Every sampler measurement now follows a hold that
+   charges the capacitor, with one input level in each track window of 83 ns. The largest
+   on-resistance at ss_cold is 58.6 Ohm (ron) and 58.8 Ohm (sampler_ron, ``signoff run
+   signoff/sampler.toml`` on commit de7d331), against 275 Ohm for the transmission gate.
+
+The falling gate line pushed the floating plates 70 to 340 mV below vin
+   After the top plate floats, the plates see only their small capacitance to ground, about
+   160 fF, and the gate line's fall after cut-off couples about 35 fF x (vin + vth) onto them. The
+   drop at conv read 80 + 220 x vin mV at tt, 78 to 242 mV at ss_cold and 70 to 340 mV at ff_hot
+   (sampler_clocked, 2026-12-26). Dummy NMOS or PMOS devices of equal overlap, driven from the
+   track signal, removed only 50 mV, because their edge came while the switches still conducted.
+   Driven after cut-off, NMOS dummies took channel charge at low vin and gave -50 to +182 mV.
+
+   The gate line now falls over about 1 ns, which sends most of its channel charge out through
+   vin. A line that rises from 0 to vin as the switches open lifts the plates back through 38 fF
+   of MIM, and floats once conv has closed the cdac's switches, so that it does not load vrefn in
+   the MSB trials. A further 6 fF from a node that rises by vdd cancels the constant part. The
+   drop is now 4.5 to 31.6 mV at tt, -48.5 to +13.9 mV at ss_cold and -3.3 to +44.0 mV at ff_hot
+   (sampler_clocked, ``signoff run signoff/sampler.toml`` on commit de7d331). The model's settling
+   run starts its first trial from that drop, 0.5 mV under tap 16, and msb_settling judges it.
+
+The discharge path's protecting device saw vin + vth from drain to source
+   While tracking, the node between xprotect and xdischarge sat at vdd - vth, so xprotect saw 1.56
+   to 1.74 V at tt. A PMOS now holds that node on vdd while tracking, and xprotect is four times
+   wider than xdischarge. Its largest voltage fell to 1.52 V at ss_cold. In the same first runs
+   ctop was drained through xpass at turn-off, which took cbot below vss, and xkick saw 1.55 V at
+   tt. xrelease and xkick are now driven from the earliest enable, ahead of the discharge. The
+   largest voltage on any device is now 1.524, 1.523 and 1.602 V at tt, ss_cold and ff_hot, the
+   last on xrelease, while cbot and x dip to about -0.25 V at the start of a track near vin = 0.
+
+The delay chain's middle node left the rails
+   sampleb's fast edge reaches d1 through the gate of the 1 um long xdelay1. At ff_hot it took d1
+   to 1.634 V and -0.26 V, 1.634 V on xdelay2's gate, as it already did with the transmission-gate
+   sampler. About 15 fF of gate on d1 brings that device to 1.54 V and widens the gap between top
+   and bottom opening from 1.41 to 1.71 ns at ff_hot (sampler_clocked, ff_hot, 2026-12-26).
+
+The compensation line had no operating point
+   The compensation line floats once conv is high, with only off devices to it, and the model's
+   reference run, which starts from an operating point with conv high, stopped on source
+   stepping at ss_cold (``signoff sim signoff/urbsar.toml model --corner ss_cold``, 2026-12-26).
+   That run now shunts every node with 1e12 Ohm (``.option rshunt``), which gives the line an
+   operating point and changes none of its other nodes measurably.
+
 Bias
 ----
 
