@@ -263,7 +263,7 @@ The compensation line had no operating point
    reference run, which starts from an operating point with conv high, stopped on source
    stepping at ss_cold (``signoff sim signoff/urbsar.toml model --corner ss_cold``, 2026-12-26).
    That run now shunts every node with 1e12 Ohm (``.option rshunt``), which gives the line an
-   operating point and changes none of its other nodes measurably.
+   operating point and draws at most 1 pA from a node at 1 V.
 
 Bias
 ----
