@@ -527,41 +527,16 @@ MODEL_LEVELS = tuple(round(0.05 * index, 6) for index in range(21))
 
 
 def model_stimulus():
-    """Return the model deck's windows, its level windows' count, and its vin, sample, cal and sink points.
+    """Return the model deck's windows and its vin, sample and cal points.
 
-    The levels come first, from the top of the range down, the first as cal falls; the ramps
-    follow as in the clocked deck. The sinks run while a level is tracked, from RON_SINK_AFTER,
-    and the source is raised by their drop in its 200 Ohm so that vin sits on each level.
+    The ramps are those of the clocked deck, up and then down, the first window as cal falls,
+    so that the calibration has charged the bootstrap capacitor.
     """
-    lift = SEGMENTS * RON_CURRENT * SOURCE_OHM
-    levels = [round(level + lift, 6) for level in MODEL_LEVELS[::-1]]
     ups = [(level, SLOPE) for level in RAMP_STARTS]
     downs = [(round(1.0 - level, 6), -SLOPE) for level in RAMP_STARTS]
-    shapes = [(level, 0.0) for level in levels] + ups + downs
+    shapes = ups + downs
     windows = schedule([0.0] + [HOLD] * (len(shapes) - 1))
-    sink = [(0.0, 0)]
-    for begin, end in windows[:len(levels)]:
-        sink += [(begin + RON_SINK_AFTER, 0), (begin + RON_SINK_AFTER + EDGE, RON_CURRENT), (end, RON_CURRENT),
-                 (end + EDGE, 0)]
-    return (windows, len(levels), source_points(windows, shapes), logic_points(windows),
-            logic_points([], start_high_until=START), sink)
-
-
-def segment_resistances(table, vdd, count, current=RON_CURRENT):
-    """Return (vin, per-segment on-resistance rows, parallel on-resistance) of the first count windows, vin ascending."""
-    time, vin = column(table, "time"), column(table, "vin")
-    ends = window_ends(table, vdd)
-    if ends.size < count:
-        raise SamplerError(f"{ends.size} track windows where {count} levels were driven")
-    instants = ends[:count] - READ_EARLY
-    inputs = value_at(time, vin, instants)
-    rows = np.array([(inputs - value_at(time, column(table, f"bp{index}"), instants)) / current
-                     for index in range(SEGMENTS)])
-    if np.any(rows <= 0):
-        raise SamplerError("a sampler segment shows no positive on-resistance")
-    order = np.argsort(inputs)
-    rows = rows[:, order]
-    return inputs[order], rows, 1 / np.sum(1 / rows, axis=0)
+    return windows, source_points(windows, shapes), logic_points(windows), logic_points([], start_high_until=START)
 
 
 def ramp_unit_capacitance(table, low=0.1, high=1.0):
@@ -581,10 +556,12 @@ def header_vdd(header_text):
     return float(match.group(1))
 
 
-def model_sampler_figures(runner, header, netlist, temp):
+def model_sampler_figures(runner, header, netlist, temp, step="0.5n"):
     """Return the sampler's figures for the model from one clocked run, boosted in every window.
 
-    The keys are those of blocks.sampler_figures, with the plates' drop at conv and the boost.
+    The model reads the tracking delay and the slope-borne offset over the input range and the
+    sampled capacitance; the plates' drop at conv and the boost show the switch's state. The
+    sampler's on-resistance is the ron bench's and the sampler configuration's.
     """
     header_text = Path(header).read_text(errors="replace")
     netlist_text = Path(netlist).read_text(errors="replace")
@@ -592,15 +569,14 @@ def model_sampler_figures(runner, header, netlist, temp):
     units = array_units(netlist_text)
     first = next(iter(units.values()))[0]
     model = kit_cap_model(header_text)
-    windows, count, vin, sample, cal, sink = model_stimulus()
+    windows, vin, sample, cal = model_stimulus()
     stop = windows[-1][1] + HOLD
     runner.run("sampler", fill("sampler.sp", header=header, netlist=netlist, root=ROOT, unit_w=f"{first[0]:.6g}",
-                               unit_l=f"{first[1]:.6g}", vin=pwl(vin), sample=pwl(sample), cal=pwl(cal), sink=pwl(sink),
-                               stop=f"{stop:.6e}"), ["sampler_clocked.dat"])
+                               unit_l=f"{first[1]:.6g}", vin=pwl(vin), sample=pwl(sample), cal=pwl(cal),
+                               stop=f"{stop:.6e}", step=step), ["sampler_clocked.dat"])
     table = read_table(runner.folder / "sampler_clocked.dat")
-    inputs, segments, parallel = segment_resistances(table, vdd, count)
-    if len(segments) != len(units):
-        raise SamplerError(f"the run has {len(segments)} segments where the array has {len(units)}")
+    if len(units) != SEGMENTS:
+        raise SamplerError(f"the array has {len(units)} segments where the sampler has {SEGMENTS}")
 
     # unit capacitance: simulated, against the kit's parameters
     simulated = ramp_unit_capacitance(table)
@@ -609,14 +585,11 @@ def model_sampler_figures(runner, header, netlist, temp):
         raise SamplerError(f"the simulated unit is {simulated:.4e} F where the kit's parameters give {expected:.4e} F")
     segment_c = [sum(unit_capacitance(model, w, l, temp) for w, l in sizes) for sizes in units.values()]
 
-    delays, offsets = tracking_lags(table, vdd, segment_c, MODEL_LEVELS, skip=count)
+    delays, offsets = tracking_lags(table, vdd, segment_c, MODEL_LEVELS, skip=0)
     drops = plate_drops(table, vdd, segment_c)
     drive = gate_drive(table, vdd)
     return {
-        "sampler_vin_v": [round(float(value), 6) for value in inputs],
-        "sampler_ron_ohm": [round(float(value), 3) for value in parallel],
         "sampler_segment_units": [len(sizes) for sizes in units.values()],
-        "sampler_segment_ron_ohm": [[round(float(value), 3) for value in row] for row in segments],
         "sampler_source_ohm": SOURCE_OHM,
         "c_unit_f": expected,
         "c_unit_simulated_f": simulated,

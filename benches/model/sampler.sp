@@ -1,4 +1,4 @@
-* urbsar model: boosted sampler on-resistance and tracking delay
+* urbsar model: boosted sampler tracking delay
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/circuits/urbsar.spice
@@ -16,8 +16,8 @@ rrefn refnsrc vrefn 3k
 vrefp refpsrc 0 0.53125
 rrefp refpsrc vrefp 3k
 
-* input through 200 Ohm: one level a window, then ramps up and down at 2.5 V/us, about the
-* slope of the -1 dBFS near-Nyquist tone
+* input through 200 Ohm, ramps up and down at 2.5 V/us, about the slope of the -1 dBFS
+* near-Nyquist tone
 vin vinsrc 0 @VIN@
 rin vinsrc vin 200
 
@@ -38,19 +38,11 @@ xcmp top 0 cap_cmim w=3.65u l=3.65u
 * wires between the blocks, as in the core
 xwires top bp0 bp1 bp2 bp3 bp4 bp5 vrefn vrefp 0 urbsar_wires
 
-* a sink out of each segment while it tracks a level, for its on-resistance
-ibp0 bp0 0 @SINK@
-ibp1 bp1 0 @SINK@
-ibp2 bp2 0 @SINK@
-ibp3 bp3 0 @SINK@
-ibp4 bp4 0 @SINK@
-ibp5 bp5 0 @SINK@
-
 * one unit capacitor of the array, alone, on a ramp of the same slope
 vunit unitsrc 0 dc 0 pwl(0 0 20n 0 460n 1.1)
 xunit unitsrc 0 cap_cmim w=@UNIT_W@ l=@UNIT_L@
 
-.tran 0.1n @STOP@ uic
+.tran @STEP@ @STOP@ uic
 
 .control
 set num_threads=1

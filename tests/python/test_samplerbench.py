@@ -299,36 +299,14 @@ def test_a_netlist_without_the_sampler_fails():
 
 # The model's block run
 
-def test_model_levels_come_first_from_the_top_and_the_sinks_run_only_in_them():
-    windows, count, vin, _, _, sink = sb.model_stimulus()
-    assert count == len(sb.MODEL_LEVELS)
-    lift = sb.SEGMENTS * sb.RON_CURRENT * sb.SOURCE_OHM
+def test_model_ramps_start_as_cal_falls_and_cover_the_range():
+    windows, vin, sample, cal = sb.model_stimulus()
+    assert len(windows) == 2 * len(sb.RAMP_STARTS)
+    assert windows[0][0] == pytest.approx(sb.START)
+    assert cal[1] == (sb.START, "{vdd}") and cal[2][1] == "0"
     time, value = zip(*vin)
-    first, last = windows[0], windows[count - 1]
-    assert np.interp(first[1] - 1e-9, time, value) == pytest.approx(1.0 + lift, abs=1e-9)
-    assert np.interp(last[1] - 1e-9, time, value) == pytest.approx(0.0 + lift, abs=1e-9)
-    sink_time, sink_value = zip(*sink)
-    assert np.interp(last[1] - 1e-9, sink_time, sink_value) == pytest.approx(sb.RON_CURRENT)
-    assert np.interp(windows[count][1] - 1e-9, sink_time, sink_value) == 0
-
-
-def test_segment_resistances_come_out_ascending_in_vin_with_their_parallel():
-    levels = (1.0, 0.5, 0.0)
-    windows = static_windows(3)
-    table, _ = record(windows, steps(windows, levels))
-    ohms = [800.0, 400.0, 200.0, 100.0, 50.0, 800.0]
-    for index, ohm in enumerate(ohms):
-        table[f"bp{index}"] = table["vin"] - sb.RON_CURRENT * ohm * (1 + table["vin"])
-    inputs, rows, parallel = sb.segment_resistances(table, VDD, 3)
-    assert inputs == pytest.approx([0.0, 0.5, 1.0], abs=1e-9)
-    assert rows[4] == pytest.approx([50.0, 75.0, 100.0], rel=1e-6)
-    assert parallel == pytest.approx([25.0, 37.5, 50.0], rel=1e-6)
-    with pytest.raises(sb.SamplerError):
-        sb.segment_resistances(table, VDD, 4)
-    table["bp2"] = table["vin"] + 1e-4
-    with pytest.raises(sb.SamplerError):
-        sb.segment_resistances(table, VDD, 3)
-
+    levels = [np.interp(end - 1e-9, time, value) for _, end in windows]
+    assert min(levels) < 0.0 and max(levels) > 1.0
 
 def test_the_unit_capacitance_is_its_current_over_the_ramps_slope():
     time = np.linspace(0, 460e-9, 500)
