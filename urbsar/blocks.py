@@ -731,9 +731,8 @@ def run_blocks(header, netlist, workdir, corner, vdd, temp, static=False):
     """Run the block simulations at one corner and return their figures, also written to blocks.json.
 
     Scalars and lists are in SI units unless the name says otherwise. The error model reads
-    sampler_vin_v, sampler_ron_ohm, c_sample_f, msb_error_lsb, msb_step_v, lsb_error_lsb,
-    lsb_step_v, comparator_uv_rms, attenuation, trim_step_mv, trim_range_low_mv,
-    trim_range_high_mv and c_vrefn_f, and the other figures show where they come from. With
+    the figures that urbsar.model names in STATIC_FIGURES and DYNAMIC_FIGURES, and the other
+    figures show where they come from. With
     static, only the runs of the model's noise-free transfer are made (settling, trim, string
     and array), without the sampler's tracking runs and the .noise decks. Any failed run or
     unreadable result raises BlockError.
