@@ -258,6 +258,16 @@ The delay chain's middle node left the rails
    sampler. About 15 fF of gate on d1 brings that device to 1.54 V and widens the gap between top
    and bottom opening from 1.41 to 1.71 ns at ff_hot (sampler_clocked, ff_hot, 2026-12-26).
 
+The model's codes read 46 LSB above the transistors' at ss_cold
+   With the bootstrapped sampler the levels bench's model codes stood 45 to 46 LSB above the
+   transistors' at ss_cold (``signoff sim signoff/urbsar.toml levels --corner ss_cold``,
+   2026-12-26), while the transistors' codes were within 1 LSB of ideal. The model's array run
+   tracked from t = 0 with an empty bootstrap capacitor, so the plates never reached vin and the
+   top plate took their distance from vrefn as a top-plate injection of -44.2 mV, which the
+   model's trimmed offset then carried. The run now holds cal high for 60 ns, as the calibration
+   does, before it tracks, and the injection reads -1.80 mV (the array run alone on the same
+   cells, 2026-12-26).
+
 The compensation line had no operating point
    The compensation line floats once conv is high, with only off devices to it, and the model's
    reference run, which starts from an operating point with conv high, stopped on source

@@ -18,10 +18,12 @@ vrefn vrefn 0 pwl(0 0.5 {7 * tbit} 0.5 {7 * tbit + 100p} {0.5 + dbus})
 vrefp vrefp 0 pwl(0 0.75 {7 * tbit} 0.75 {7 * tbit + 100p} {0.75 + dbus})
 vin vin 0 0.5
 
-* top plate on vcm until 50 ns, then open with conv high, as in the LSB trials; vin and
-* vrefn are equal, so the top plate keeps only what its switch leaves on it
-vsample sample 0 pwl(0 {vdd} 50n {vdd} 50.1n 0)
-vcal cal 0 0
+* top plate on vcm until 140 ns, then open with conv high, as in the LSB trials; vin and
+* vrefn are equal, so the top plate keeps only what its switch leaves on it. cal holds the
+* bottom segments open until 60 ns while the bootstrap capacitor charges, so that the plates
+* track vin through boosted switches from there on, as after a conversion's hold.
+vsample sample 0 pwl(0 {vdd} 140n {vdd} 140.1n 0)
+vcal cal 0 pwl(0 {vdd} 60n {vdd} 60.1n 0)
 xsampler vin vcm top bp0 bp1 bp2 bp3 bp4 bp5 sample cal conv vdd 0 sampler
 xcdac top bp0 bp1 bp2 bp3 bp4 bp5 vrefn vrefp b0 b1 b2 b3 b4 conv vdd 0 cdac
 
