@@ -40,21 +40,25 @@ test: all
 	$(MAKE) rtl-test rtl-gate-test rules
 
 # sign-off of every configuration
-# The drawn cells' configurations run one after another on one core, beside the converter's,
-# whose longest benches set the wall time, each into a log of its own that is printed at the
-# end. The converter's takes three quarters of the cores of a machine of eight or more: with
-# every core busy, each run took about 45 % more CPU time than alone, with three quarters of
-# them about 20 % (design notes).
+# The drawn cells' configurations run in two chains, each one after another on one core, beside
+# the converter's, whose longest benches set the wall time, each into a log of its own that is
+# printed at the end. The converter's takes three quarters of the cores of a machine of eight or
+# more: with every core busy, each run took about 45 % more CPU time than alone, with three
+# quarters of them about 20 % (design notes).
 CELL_CONFIGS := $(filter-out signoff/urbsar.toml,$(CONFIGS))
+CHAIN_ONE := $(filter signoff/rdac.toml signoff/cdac.toml,$(CELL_CONFIGS))
+CHAIN_TWO := $(filter-out $(CHAIN_ONE),$(CELL_CONFIGS))
 URBSAR_CORES := $(shell n=$$(nproc); if [ $$n -ge 8 ]; then echo $$((n * 3 / 4)); else echo $$n; fi)
 
 signoff: all
 	@mkdir -p build/logs
-	@( for config in $(CELL_CONFIGS); do \
-	    name=$$(basename $$config .toml); \
-	    signoff run -j 1 $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status; \
-	  done ) & \
-	echo "signoff run $(CELL_CONFIGS), one after another on one core (logs in build/logs)"; \
+	@for chain in "$(CHAIN_ONE)" "$(CHAIN_TWO)"; do \
+	  ( for config in $$chain; do \
+	      name=$$(basename $$config .toml); \
+	      signoff run -j 1 $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status; \
+	    done ) & \
+	  echo "signoff run $$chain, one after another on one core (logs in build/logs)"; \
+	done; \
 	echo "signoff run -j $(URBSAR_CORES) signoff/urbsar.toml"; \
 	signoff run -j $(URBSAR_CORES) signoff/urbsar.toml; status=$$?; \
 	wait; \

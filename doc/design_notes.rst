@@ -884,3 +884,27 @@ make check took 240 CPU-minutes on the drawn core
    same figures again and two offset records rerun, and in that of commit 1b8b05b (only docs, the
    open-items list and a comment changed) 2239 s and 175 CPU-minutes: both budgets are met, with
    a thin margin when the machine is busy.
+
+The bootstrapped sampler and the drawn bias added about 17 CPU-minutes
+   The sampler's configuration took 6.6 CPU-minutes (``signoff run signoff/sampler.toml`` with
+   two runs at once, 2026-12-26), the ron bench 134 s in place of 18 s at ss_cold, because the
+   extracted rdac now stays in the matrix through the sampler's clocked windows, and the model's
+   clocked sampler run 148 s in place of 9 s at ss_cold. The levels bench runs its own static
+   block simulations, about 60 to 80 s a corner, now that no bench reads another's figures, and
+   the settling run's third conversion adds about a quarter to it. The bias's configuration takes
+   18 s. Three cuts give most of it back:
+
+   * The model's sampler run drops its on-resistance windows, which the model does not read (the
+     ron bench and the sampler's configuration measure it), and takes a 0.5 ns largest step in
+     place of 0.1 ns: 38 s at ss_cold against 80 s with the same windows at 0.1 ns, with the same
+     delays within 0.5 ps and offsets within 1 uV, and the same SNDR to 0.001 dB (``signoff sim
+     signoff/urbsar.toml model --corner ss_cold`` on two copies of the tree, 2026-12-26).
+   * The power bench's kit-cell controller runs at reltol = 1e-3: 276 s of CPU in place of 529 s
+     for the same record, with the controller's power over the same 11.5 clocks 1.0 % lower
+     (54.04 against 54.58 uW; ngspice on the deck of one power run, 2026-12-26). Gear with 1e-3
+     took 271 s and read 3.2 % higher, trapezoidal integration with 1e-4 418 s and 1.1 % higher.
+     The power bench at tt then read 167.05 uW, the controller 56.62 uW of it (``signoff sim
+     signoff/urbsar.toml power --corner tt``, 2026-12-26).
+   * The drawn cells' five configurations run in two chains beside the converter's six cores
+     (the Makefile's signoff target): the rdac and the array in one, the bias, the comparator and
+     the sampler in the other.

@@ -109,7 +109,9 @@ def controller_deck(header, gates, conditions, q_points, stop):
 .include {header}
 .include {STDCELLS}
 .include {gates}
-.option klu
+* The kit cells' logic takes half the time points at reltol = 1e-3, and its power over the
+* window moved by 1.0 % against 1e-4 on the same record (design notes).
+.option klu reltol=1e-3
 .param period = {PERIOD!r}
 
 vsupply vdd_source 0 {{vdd}}
