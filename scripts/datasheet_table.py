@@ -98,15 +98,20 @@ def main(argv=None):
     except KeyError as problem:
         print(f"error: {problem}", file=sys.stderr)
         return 1
-    if not args.datasheet:
+    return write_between(args.datasheet, lines, BEGIN, END)
+
+
+def write_between(datasheet, lines, begin, end):
+    """Print the lines, or with a datasheet put them in place of its lines from begin to end; return the status."""
+    if not datasheet:
         print("\n".join(lines))
         return 0
-    text = args.datasheet.read_text()
-    if BEGIN not in text or END not in text:
-        print(f"error: {args.datasheet} has no marker comments for the table", file=sys.stderr)
+    text = datasheet.read_text()
+    if begin not in text or end not in text:
+        print(f"error: {datasheet} has no marker comments for the table", file=sys.stderr)
         return 1
-    head, rest = text.split(BEGIN, 1)
-    args.datasheet.write_text(head + "\n".join(lines) + rest.split(END, 1)[1])
+    head, rest = text.split(begin, 1)
+    datasheet.write_text(head + "\n".join(lines) + rest.split(end, 1)[1])
     return 0
 
 
