@@ -4,9 +4,9 @@ Design review
 The plan was reviewed before design work by readers who had no part in it, each working concrete
 cases through it by hand. The table keeps every fault that was shown, with its fix and the run that
 covers it. A second reading of the plan added the next two rows, and the review of the first
-release the next six, the last two of which release 0.3 carries. The last five rows come from the
-review of the plan for the drawn core and the bootstrapped sampler; the last three of them concern
-the bootstrapped sampler of release 0.5, which is not built yet.
+release the next six, the last two of which release 0.3 carries. The next five rows come from the
+review of the plan for the drawn core and the bootstrapped sampler, the last three of them on the
+bootstrapped sampler, and the last four rows from the review of the plan for release 0.5.
 
 .. list-table::
    :header-rows: 1
@@ -175,20 +175,62 @@ the bootstrapped sampler of release 0.5, which is not built yet.
        512
      - serious
      - The capacitor is recharged whenever it is not boosting, in reset and calibration too
-     - release 0.5, not built yet: the first valid code after cal_done at 0.1 V and 0.9 V at
-       ss_cold and ff_hot
+     - The levels bench converts 997.6 mV first after cal_done, which an empty capacitor could not
+       pass, and refuses a record that starts otherwise: code 1021 (ideal 1021) at ss_cold and
+       ff_hot on the bootstrapped sampler (``signoff sim signoff/urbsar.toml levels``,
+       2026-12-26), and at every corner in the CI run that the README names
    * - ron_sampler and the model's sampler run sweep vin in DC, where a bootstrap capacitor is
        empty, so they would measure an unboosted switch
      - serious
      - A hold phase charges the capacitor before each tracking measurement, windows of at most
        83 ns, one input step per window
-     - release 0.5, not built yet: the boosted node printed in both decks, clocked decks at
-       ss_cold and ff_hot
+     - ron and the model's sampler run print the boosted gate's lowest drive above vin (0.987 V at
+       ss_cold); sampler_ron in signoff/sampler.toml, 58.8 Ohm at ss_cold against 234.9 kOhm that
+       the DC deck read on the unboosted switch at tt (design notes)
    * - ff_hot: the SNDR targets rest on the preamp's current, which cannot pay for them; 120 to
        135 uV of the comparator's estimate does not fall with current
      - serious
      - The estimate is split into preamp, latch and reference node, each lever is chosen by its
        measured cost, and the 59 dB stretch stays printed as missed where the sum shows it out
        of reach
-     - release 0.5 for the levers; the comparator configuration already prints the preamp's and
-       the latch's shares apart (comparator_noise, extracted cells)
+     - The model bench prints the preamp's, the latch's and the reference node's shares at the
+       input: 120.8, 28.4 and 91.4 uV at ss_cold (``signoff sim signoff/urbsar.toml model``,
+       2026-12-26). The string's area and the comparator's current were tried on copies of the
+       tree, and the three records are listed with the SNDR stretch in signoff/pending
+   * - ss_cold, vin = 0.4995 V: the falling boosted gate of an NMOS-only switch pushes the
+       floating plates about 0.12 V below vin before conv closes the cdac switches, so the first
+       trial approaches tap 16 from below and code 511 loses 0.4 to 0.6 LSB of width
+     - serious
+     - The gate line falls over about 1 ns, so most of its charge leaves through vin, and a
+       compensation line rising by vin through 38 fF of MIM, with 6 fF from a node that rises by
+       vdd, lifts the plates back; it floats once conv is high. The model's settling run adds a
+       third conversion 0.5 mV under tap 16, whose first trial counts in msb_settling
+     - plate_drop_mv of sampler_clocked: +31.6, -48.5 and +44.0 mV at tt, ss_cold and ff_hot
+       (``signoff run signoff/sampler.toml``, 2026-12-26); the first trial's error at ss_cold
+       0.0005 LSB (``signoff sim signoff/urbsar.toml model --corner ss_cold``, 2026-12-26)
+   * - ff_hot, vin = 0 and 1.0 V: the booster's gate line falls by vin + 0.9 vdd after the top
+       plate floats, and 1 fF from it to the top plate is 1.5 LSB of offset and 1.3 LSB of gain
+       error that the trim, run with the booster idle, never sees
+     - serious
+     - The booster's nodes stay away from the top plate and the top switch's drain, shielded, with
+       about 0.1 fF in all once drawn. signoff/sampler.toml holds the error that the booster's
+       turn-off leaves in the top plate's charge to 0.25 LSB at every corner
+     - top_charge_error: 0.0014, 0.0010 and 0.0020 LSB at tt, ss_cold and ff_hot on the schematic
+       (``signoff run signoff/sampler.toml``, 2026-12-26); 1 fF planted from the gate line to the
+       top plate reads 1.70 and 3.05 LSB at ff_hot. The drawn sampler decides the row
+   * - A busy machine: release 0.4 already took 182 CPU-minutes, and two more configurations with
+       about ten clocked sampler decks and three start-up decks would take make check to 205 to
+       215 CPU-minutes and the drawn cells' one-core chain to the wall-time limit
+     - serious
+     - One clocked hold, track and hold deck a corner (sampler_clocked) gives the delay span, the
+       stress, the plates' drop and the top plate's error; the drawn cells' configurations run in
+       two chains; the model's sampler run and the power bench's kit-cell controller were cut
+       (design notes, "The bootstrapped sampler and the drawn bias added about 17 CPU-minutes")
+     - CI's wall and CPU time in the README, with the run that made them
+   * - ss_cold: the plan credited the bootstrapped switch with removing the top switch's
+       slope-borne error as well, which the top switch keeps, so its SNDR gain was overstated
+     - moderate
+     - The switch is priced with the slope error kept, and sndr_58 holds the model's SNDR to 58 dB
+       at every corner
+     - sndr and sndr_58 at ss_cold: 58.56 dB with a 24.4 ps delay span, against 57.87 dB with the
+       transmission gate (``signoff sim signoff/urbsar.toml model --corner ss_cold``, 2026-12-26)
