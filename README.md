@@ -9,9 +9,11 @@ start-up, so the receiver's DC-offset loop never has to track the converter.
 The DAC is a 5+5 resistor-capacitor hybrid. A 32-tap rppd string with a one-hot transmission-gate
 tap mux resolves the five MSBs by binary search while the array's bottom plates follow the taps.
 A binary cap_cmim array then resolves the five LSBs between the selected tap and the next one.
+The input is sampled on the array's bottom plates through NMOS switches whose gates one bootstrap
+circuit drives to about vdd above the input, so their resistance hardly moves with the input.
 
 ```
- vin ─[sampler: 6 TG segments]─ bp0..bp5 ─[cdac: 32 cap_cmim units]─ top ─┐
+ vin ─[sampler: 6 boosted NMOS]─ bp0..bp5 ─[cdac: 32 cap_cmim units]─ top ─┐
  vcm ─[sampler: top-plate TG]──────────────────────────────────── top     ├─[preamp]─[latch + trim]─ q
  vcm ──────────────────────────────────────────────────────────────────────┘  bias ┘        │
  vrefh ─[rdac: 32 rppd units, two-level tap muxes]─ vrefn, vrefp ─► cdac switches            │
@@ -22,11 +24,12 @@ A binary cap_cmim array then resolves the five LSBs between the selected tap and
 
 ## Results
 
-The table below holds every row of the specification, and the project's own msb_settling row,
-with its figure at each corner that ran, met or not. The resistor string and tap mux, the
-capacitor array with its bit switches, and the comparator's preamp and latch are simulated from
-their extracted layout in every bench of the converter; the sampler and the bias are simulated
-from their SPICE netlists, with the wires between the blocks estimated in circuits/urbsar.spice.
+The table below holds every row of the specification, and the project's own rows (msb_settling,
+power_budget and sndr_58), with its figure at each corner that ran, met or not. The resistor
+string and tap mux, the capacitor array with its bit switches, the comparator's preamp and latch
+and the bias are simulated from their extracted layout in every bench of the converter; the
+bootstrapped sampler is simulated from its SPICE netlist, with the wires between the blocks
+estimated in circuits/urbsar.spice.
 Signoff calls the converter's figures schematic ones (the Status column) because the converter's
 top cell has no layout yet. Rows that are not met, and parts not built yet, stand in
 `signoff/pending` with their best figure and the reason; CI prints that list.
@@ -131,7 +134,7 @@ script's rule checks and their tests, and KLayout draws the layout.
 
 | Command | What it does |
 |---|---|
-| `make sim` | builds the controller for d_cosim and converts a ramp and a sine at tt, printing every code |
+| `make sim` | builds the controller for d_cosim and converts a ramp and a sine at tt (about 15 minutes of one core), printing the calibration's end and each code as the controller gives it, then every code against the ideal one |
 | `make check` | builds everything, runs the unit tests, the controller testbench and the own rule checks, then `signoff run` on each configuration in `signoff/` |
 | `make crossings` | each block's shortest bench at four crossings of the specification's ranges, outside CI |
 | `make layout`, `make extracted` | the drawn cells' GDS in build/layout, and their extracted netlists with merged fingers in build/extracted |
@@ -146,13 +149,14 @@ code appears on dout with a one-clock valid pulse at the start of the next conve
 
 ## The drawn cells
 
-Four cells of the analog core are drawn, each by one klayout.db script that places the kit's
-PCells and draws its wires explicitly: the resistor string and tap mux (rdac), the capacitor
-array with its bit switches (cdac), and the comparator's preamp and latch. `make layout` writes
-build/layout/CELL.gds, and `make layout-png` the pictures in doc/. Every converter bench
-simulates the four cells from their extraction, so the sampler and the bias are the only blocks
-still simulated from their netlists, with the wires between the blocks estimated in
-circuits/urbsar.spice.
+Five cells of the analog core are drawn, each by one klayout.db script that places the kit's
+PCells and draws its wires explicitly on the few primitives of layout/helpers.py: the resistor
+string and tap mux (rdac), the capacitor array with its bit switches (cdac), the comparator's
+preamp and latch, and the bias. `make layout` writes build/layout/CELL.gds, and `make layout-png`
+the pictures in doc/. Every converter bench simulates the five cells from their extraction, so
+the bootstrapped sampler is the only block still simulated from its netlist, with the wires
+between the blocks estimated in circuits/urbsar.spice. The sampler is drawn once its waveforms
+have been read at every corner; until then its configuration judges the schematic.
 
 Magic's extraction gives each finger of a transistor as a device of its own, which more than
 doubled the converter benches' run time. `make extracted` therefore extracts every drawn cell
@@ -186,6 +190,14 @@ varactors of da and db in the same order on both sides.
 
 ![comparator layout](doc/comparator_layout.png)
 
+The bias (layout/bias.py) places its PMOS mirror in one PCell, with the core's two devices and
+the output device as finger pairs between dummies tied to vdd. Under it, the NMOS core's 1:4
+ratio is common-centroid (two units, the diode, two units), each group ending in a dummy finger.
+The core resistor beside it is one row of four rppd units between shorted dummies, and the
+start-up devices sit apart at the right of each row. The cell is 43.1 x 24.4 um (1052 um2).
+
+![bias layout](doc/bias_layout.png)
+
 Each cell signs off on its own, with zero DRC errors in the kit's deck, an LVS match and
 capacitance extraction:
 
@@ -193,7 +205,9 @@ capacitance extraction:
 |---|---|
 | signoff/rdac.toml | tap-mux on-resistance at ss_cold, tap accuracy at every corner; a planted unit shorted by its strap, which LVS must catch |
 | signoff/cdac.toml | bit weights, the top plate's step when vrefn moves from tap 16 to taps 0 and 31 with every plate following, the added load on vrefn, the top plate's wiring; a planted dummy ring on vrefn, which the tap 31 step must catch |
-| signoff/comparator.toml | noise estimate of the preamp and the latch from .noise, trim range and step at every corner |
+| signoff/comparator.toml | noise estimate of the preamp and the latch from .noise, with the drawn bias, trim range and step at every corner |
+| signoff/bias.toml | start-up time of the bias into the preamp's tail mirror after a 1 us and a 100 us supply ramp, at every corner |
+| signoff/sampler.toml | not drawn yet, so its rows judge the schematic: the boosted on-resistance at ss_cold, and from one clocked hold, track and hold record a corner with the array, the delay span, the largest voltage across any device, the plates' drop below vin when conv rises and the error that the booster's turn-off leaves on the top plate |
 
 `make rules` measures two of the kit's rules on every drawn GDS with an own script
 (layout/rules.py): LU.b, and the spacing beside wide lines on Metal1 to Metal5 and TopMetal2.
@@ -204,15 +218,16 @@ The datasheet, doc/datasheet.rst, is the user guide: pins, operating conditions,
 output timing, every row with its figure at each corner and its source, and the main curves.
 
 The model bench (urbsar/modelbench.py) runs its own block simulations at each corner
-(benches/model/: the sampler's on-resistance, tracking delay and slope-borne error; the DAC's
+(benches/model/: the sampler's tracking delay and slope-borne error, boosted in 83 ns windows; the DAC's
 settling at the decision instant; the comparator's trip points at four trim codes; .noise of the
 preamp and latch; the string's taps and the reference node's load; the array's bit weights and
 the top-plate switch's injection) and feeds them to urbsar/model.py, which draws 200 converters
 with the kit's rppd and cap_cmim matching and prints the DNL and INL met by 95 % of them, their
 linearity yield and the median SNDR of a -1 dBFS near-Nyquist tone. The comparator's noise in it
-is an estimate from .noise, and every output says so. The levels bench runs the same block
-simulations and prints the model's codes for its eight inputs with the trim that the transistors'
-calibration found. urbsar/dacpower.py is the DAC power model, P = Vref^2/R_total + E_avg C Vref^2 fs
+is an estimate from .noise, and every output says so, with the preamp's, the latch's and the
+reference node's shares apart. The levels bench runs its own static block simulations (settling,
+trim, string and array) and prints the model's codes for its eight inputs with the trim that the
+transistors' calibration found. urbsar/dacpower.py is the DAC power model, P = Vref^2/R_total + E_avg C Vref^2 fs
 with the array's energy computed code by code for any split of resistor and capacitor bits; the
 power bench prints its figures beside the transistors' reference split.
 
@@ -232,5 +247,5 @@ OpenSTA; the flow bench prints them with the router's violations. Nothing it wri
 | flow/ | the controller's OpenROAD flow script, its SDC and the slack reader |
 | scripts/ | the rdac netlist writer, the finger merge of extracted netlists, controller synthesis and its state map, the decision-instant reader, the bench run-time summary, the results table writer and the datasheet's curves |
 | tests/ | unit tests of the measurements, the controller testbench, and planted faults |
-| signoff/ | the sign-off configurations, the locked limits, the list of open items, and the crossings configuration (signoff/crossings/, run by `make crossings` outside CI) |
+| signoff/ | the sign-off configurations, the locked limits, the list of open items, the records of attempts at rows out of reach (signoff/records/), and the crossings configuration (signoff/crossings/, run by `make crossings` outside CI) |
 | doc/ | the datasheet with its curves, design review, design notes and the layout pictures |
