@@ -885,6 +885,19 @@ make check took 240 CPU-minutes on the drawn core
    open-items list and a comment changed) 2239 s and 175 CPU-minutes: both budgets are met, with
    a thin margin when the machine is busy.
 
+The levels bench read block figures that the model bench had stored
+   The levels and model benches shared their block runs at each corner through a store under a
+   digest of their inputs, so one bench read figures that another run had made. Each now runs the
+   block simulations that it needs: the model bench all of them, the levels bench the static ones
+   of its model codes (settling, trim, string and array), without the sampler's tracking run and
+   the .noise decks. At tt the shared block runs took 64.2 s of CPU (sampler 9.3, settling 19.3,
+   trim 24.8, .noise 0.8, reference 5.1, array 4.9; ``signoff sim signoff/urbsar.toml model
+   --corner tt`` on commit 6865e13), and the levels bench's own static runs take 59.3 s (settling
+   21.8, trim 28.2, reference 4.0, array 5.3; ``signoff sim signoff/urbsar.toml levels --corner
+   tt`` on commit 34da716 with the working tree's reordered inputs, 2026-12-25), its whole run
+   4.6 CPU-minutes. Before, whichever bench came first paid the 64 s and the other nothing; now
+   the model bench pays its own runs and the levels bench about 60 to 80 s more a corner.
+
 The bootstrapped sampler and the drawn bias added about 17 CPU-minutes
    The sampler's configuration took 6.6 CPU-minutes (``signoff run signoff/sampler.toml`` with
    two runs at once, 2026-12-26), the ron bench 134 s in place of 18 s at ss_cold, because the
