@@ -566,6 +566,26 @@ The sampler's PMOS switches were held off near mid-rail by their body
    went from -1.91 to -1.78 mV there. A 4/0.5 um NMOS gave 0.10 mV and 57.23 dB, but 1.5 nA of
    leakage and -2.95 mV of charge for the trim to cancel, and is not kept.
 
+The SNDR stretch missed 59 dB by 0.4 to 0.6 dB with the bootstrapped sampler
+   With the bootstrapped sampler the model gave 58.60, 58.56 and 58.37 dB at tt, ss_cold and
+   ff_hot (``signoff sim signoff/urbsar.toml model`` at each corner, 2026-12-26), against the
+   stretch row's 59 dB. Three levers were tried on copies of the tree, each recorded in
+   signoff/records/sndr_59_1.md to _3.md. Twice the rppd area a string unit (4.1 x 7.23 um in
+   place of 2.9 x 5.04 um, R_total kept at 15.17 kOhm) gains 0.46 to 0.48 dB at every corner for
+   no power. The preamp's tail current raised by half, with a larger band-limit capacitor, lowers
+   the comparator's estimate by a fifth to a quarter and gains 0.3 to 0.5 dB, for 10.3 uW more at
+   tt, a trim range of about 15 mV at ss_cold and earlier decision instants. Only both together,
+   with the larger capacitor, reach 59 dB at every corner on the schematics.
+
+   The string's larger units are kept: layout/rdac.py draws them from the netlist, and
+   signoff/rdac.toml passes on the redrawn string (14,368 um2), whose extraction gives 59.03 dB at
+   ss_cold and 58.86 dB at ff_hot, msb_settling 0.086 LSB at ss_cold in place of 0.070, and an
+   INL of 0.73 LSB in place of 1.04 (``signoff run signoff/rdac.toml`` and ``signoff sim
+   signoff/urbsar.toml model`` on a copy of the tree at commit 1cbd604 with the new units,
+   2026-12-26). The preamp lever is not kept: it needs the preamp drawn again, its decision
+   instants fitted again from the levels waveforms, and 10 uW of the 13 uW left under the
+   project's 180 uW line. The stretch row stays missed at ff_hot by about 0.14 dB.
+
 The comparator noise held the SNDR under the 1 dB margin
    With the sampler mended the model gave 57.19, 57.60 and 57.28 dB at ss_cold, tt and ff_hot,
    noise now the largest term (200, 221 and 251 uV at the input). The preamp's pole (about

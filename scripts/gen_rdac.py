@@ -10,12 +10,13 @@ GROUP = 8
 GROUPS = TAPS // GROUP
 OUTPUT = pathlib.Path(__file__).resolve().parent.parent / "circuits" / "rdac.spice"
 
-# rppd unit, about 0.47 kOhm and 14.6 um2
+# rppd unit, about 0.47 kOhm and 29.6 um2
 # The string's resistance sets the MSB settling at ss_cold: 16 kOhm in place of 20 kOhm
 # cut the worst trial error about threefold for 12 uW more, and 15 kOhm makes room for the
-# drawn array's wiring on vrefn for about 4 uW more. The area keeps the unit's matching at 0.4 %.
-UNIT_W = "2.9u"
-UNIT_L = "5.04u"
+# drawn array's wiring on vrefn for about 4 uW more. Twice the area of a 2.9 x 5.04 um unit
+# brings its matching from 0.44 to 0.30 %, worth about 0.47 dB of SNDR at every corner.
+UNIT_W = "4.1u"
+UNIT_L = "7.23u"
 
 # Tap switches on the vrefn side, by tap node: (first tap, nmos, pmos), where a
 # device is (w in um, l, ng) or None. Every fF on a tap, group node or bus is

@@ -107,7 +107,7 @@ def test_design_netlists():
     rdac = (dacpower.ROOT / "circuits" / "rdac.spice").read_text()
     cdac = (dacpower.ROOT / "circuits" / "cdac.spice").read_text()
     core = (dacpower.ROOT / "circuits" / "urbsar.spice").read_text()
-    assert string_resistance(rdac) == pytest.approx(32 * rppd_resistance(2.9e-6, 5.04e-6), rel=1e-9)
+    assert string_resistance(rdac) == pytest.approx(32 * rppd_resistance(4.1e-6, 7.23e-6), rel=1e-9)
     assert array_capacitance(cdac) == pytest.approx(24.64e-15, rel=1e-6)
     assert top_wire_capacitance(core) == pytest.approx(10e-15, rel=1e-9)
     with pytest.raises(ModelError):

@@ -115,7 +115,7 @@ def test_unreadable_block_file_fails(tmp_path):
 
 def test_kit_matching_of_the_drawn_units():
     mismatch = model.Mismatch.from_netlists()
-    assert mismatch.resistor == pytest.approx(0.00437, abs=0.0001)
+    assert mismatch.resistor == pytest.approx(0.00298, abs=0.0001)
     assert mismatch.capacitor == pytest.approx(0.0025)
 
 
