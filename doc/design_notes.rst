@@ -941,3 +941,15 @@ The bootstrapped sampler and the drawn bias added about 17 CPU-minutes
    * The drawn cells' five configurations run in two chains beside the converter's six cores
      (the Makefile's signoff target): the rdac and the array in one, the bias, the comparator and
      the sampler in the other.
+
+A planted fault's rebuild of the bias failed on the kit's PCell library
+   In the CI run of commit c236a8b the bias fault's rebuild stopped while KLayout loaded the kit's
+   PCells: ``FileNotFoundError: /tmp/bondpad_code_pre.py``. The library writes each PCell's
+   preprocessed code to a fixed name in the temporary folder and removes it once loaded, so two
+   layouts built at once (the bias fault's rebuild in the converter's configuration beside the
+   array fault's in its own) take each other's file away. signoff counts a failed build as no
+   catch, and the converter's configuration ended SIGNOFF FAIL on its faults while all 19 of its
+   rows passed. Every layout build now runs KLayout with a temporary folder of its own under
+   build/tmp (layout/layout.mk); four cells built at once then finished cleanly (make -B, by
+   hand, 2026-12-26).
+

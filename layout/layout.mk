@@ -1,7 +1,11 @@
 # Drawn cells, their LVS netlists and their pictures
 
 PDK_ROOT ?= /opt/pdk
-KLAYOUT_BATCH = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+# The kit's PCell library writes and removes fixed file names in the temporary folder as it
+# loads, so two layouts built at once (a planted fault's rebuild beside another) each get a
+# temporary folder of their own.
+KLAYOUT_BATCH = mkdir -p $(abspath build/tmp/$(@F)) && TMPDIR=$(abspath build/tmp/$(@F)) \
+  KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 DRAWN_CELLS := rdac cdac preamp latch bias
 
