@@ -116,8 +116,10 @@ at the rising edge that starts clock 2: the top-plate switch opens first and the
 about 1.6 ns later. The bootstrap capacitor recharges whenever the switches are open, in reset
 and calibration too, so the first conversion after cal_done is sampled through boosted switches. Clocks 2 to 6 resolve the five tap bits, clocks 7 to 11 the five capacitor bits.
 In each, the DAC moves at the rising edge, settles for half a clock and the latch decides while
-clk is low. The code goes to dout at the end of clock 11, and valid is high for the next clock 0,
-so a receiver reads dout at valid's falling edge, or at any rising edge while valid is high.
+clk is low. The last decision is captured at the rising edge that starts the next conversion's
+clock 0, the code goes to dout at the edge after it, and valid is high for that conversion's
+clock 1, so a receiver reads dout at valid's falling edge. The latency from the sampling instant
+to valid is 11 clocks (458 ns at 24 MHz).
 
 ::
 
@@ -125,8 +127,8 @@ so a receiver reads dout at valid's falling edge, or at any rising edge while va
     clock     0   1   2   3   4   5   6   7   8   9  10  11   0   1
     sample   ‾‾‾‾‾‾‾‾\_____________________________________________/‾‾‾‾‾‾‾‾
     bits             [ tap bits 4..0    ][ capacitor bits 4..0 ]
-    valid    _________________________________________________/‾‾‾\________
-    dout     ======= previous code ===============================X code n ====
+    valid    _____________________________________________________/‾‾‾\____
+    dout     ======= previous code ===================================X code n
 
 The ideal transfer is code = floor(1024 vin / 1.0 V), clipped to 0 to 1023.
 

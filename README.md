@@ -145,7 +145,8 @@ script's rule checks and their tests, and KLayout draws the layout.
 Reset (rst_n) must stay asserted until 2 us after vdd, vrefh, vcm and the clock are all at their
 final values, because the trim search needs the bias and the references settled. After reset
 release the controller takes 62 clocks to trim the comparator, then converts continuously. Each
-code appears on dout with a one-clock valid pulse at the start of the next conversion.
+code appears on dout with a one-clock valid pulse in the second clock of the next conversion,
+11 clocks after its sampling instant.
 
 ## The drawn cells
 
