@@ -6,7 +6,7 @@ from collections import defaultdict
 
 # add this folder to sys.path, which klayout -r leaves out, to import the helpers
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from helpers import GAP, Drawing, Element, Row, fail, flat_netlist, mos, resistor, snap, tie
+from helpers import GAP, Drawing, Element, Row, channel_pins, fail, flat_netlist, mos, resistor, snap, tie
 
 NETLIST = globals().get("netlist", "circuits/bias.spice")
 OUTPUT = globals().get("output", "build/layout/bias.gds")
@@ -103,11 +103,7 @@ def string(drawing, device, ground):
 def wire(drawing, rows, stack, ports):
     """Stack the rows and channels from the top and draw each pin's Metal2 stub, one Metal3 track
     for each net in each channel, and Metal4 verticals right of the rows for nets in several channels."""
-    pins = defaultdict(list)
-    for row in rows:
-        for element in row.elements:
-            for net, x, y, side in element.pins:
-                pins[row.side(side)].append((net, row.point(element, x, 0)[0], row, element, y))
+    pins = channel_pins(rows)
     channels = [item for kind, item in stack if kind == "channel"]
     reach = defaultdict(set)
     for channel in channels:

@@ -9,7 +9,7 @@ import klayout.db as db
 
 # add this folder to sys.path, which klayout -r leaves out, to import the helpers
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from helpers import GAP, Drawing, Element, Row, fail, flat_netlist, mos, resistor, snap, tie
+from helpers import GAP, Drawing, Element, Row, channel_pins, fail, flat_netlist, mos, resistor, snap, tie
 
 PREAMP_NETLIST = globals().get("preamp_netlist", "circuits/preamp.spice")
 LATCH_NETLIST = globals().get("latch_netlist", "circuits/latch.spice")
@@ -102,11 +102,7 @@ def route(drawing, rows, stack, ports, forced=None, keep_out=()):
     forced = dict(forced or {})
 
     # pins by channel
-    pins = defaultdict(list)
-    for row in rows:
-        for element in row.elements:
-            for net, px, py, side in element.pins:
-                pins[row.side(side)].append((net, row.point(element, px, 0)[0], row, element, py))
+    pins = channel_pins(rows)
     channels = [item for kind, item in stack if kind == "channel"]
     index = {name: k for k, name in enumerate(channels)}
     reach = defaultdict(set)

@@ -3,6 +3,7 @@
 import os
 import re
 import sys
+from collections import defaultdict
 
 import klayout.db as db
 
@@ -393,3 +394,13 @@ class Row:
             tall = max(e.height for e in self.elements)
             drawing.box("nwell", min(xs) - 0.31, self.to_global(0, -0.31)[1],
                         max(xs) + 0.31, self.to_global(0, tall + 0.31)[1])
+
+
+def channel_pins(rows):
+    """Return {channel: [(net, x, row, element, y)]} of every element's pins, by the channel on the pin's side."""
+    pins = defaultdict(list)
+    for row in rows:
+        for element in row.elements:
+            for net, x, y, side in element.pins:
+                pins[row.side(side)].append((net, row.point(element, x, 0)[0], row, element, y))
+    return pins
