@@ -41,7 +41,7 @@ xtopdrvn sampleb topn vdd vss sampler_inv wn=0.5u wp=1u
 xtopdrvp topn topp vdd vss sampler_inv
 
 * delay chain, long channels
-* sets the gap between top and bottom opening, 0.5 ns at ff_hot
+* sets the gap between top and bottom opening, at least 0.5 ns; 1.6 to 1.7 ns over the corners
 xdelay1 sampleb d1 vdd vss sampler_inv wn=0.3u wp=0.6u l=1u
 xdelay2 d1 d2 vdd vss sampler_inv wn=0.3u wp=0.6u l=1u
 * about 15 fF of gate on d1: sampleb's edge reaches d1 through xdelay1's long gate, which took
