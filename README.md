@@ -113,7 +113,10 @@ and the two chains of the drawn cells gave most of it back (design notes, entry 
 bootstrapped sampler and the drawn bias added about 17 CPU-minutes"). The earlier CI run of
 commit c236a8b, with the same benches, gave the same figures in every row and ended SIGNOFF FAIL on one planted
 fault whose layout rebuild met another at the kit's PCell library (design notes); commit 628c222
-gives every layout build a temporary folder of its own.
+gives every layout build a temporary folder of its own. The CI run of commit b3fd30e, which after
+628c222 changes the docs, one comment in the sampler's netlist and one helper shared by two layout
+scripts (with identical GDS), gave the same figures in every row and the same verdicts, in 1247 s
+and 104 CPU-minutes.
 
 ## Using it
 
