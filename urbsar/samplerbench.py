@@ -1,7 +1,6 @@
 """Bootstrapped sampler: on-resistance, tracking, stress and hold steps"""
 
 import argparse
-import math
 import re
 import sys
 from pathlib import Path
@@ -9,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from .benchenv import SetupError, bench_environment
-from .blocks import (BlockError, Runner, array_units, fill, joined_lines, kit_cap_model,
+from .blocks import (BlockError, Runner, array_units, fill, joined_lines, kit_cap_model, tagged_rows,
                      unit_capacitance)
 from .waves import WaveError, column, crossings, read_table, value_at
 
@@ -493,17 +492,11 @@ def stress_figures(rows, count):
 
 
 def stress_rows(log):
-    rows = []
-    for match in re.finditer(r"(?m)^stress_row\s+(.*)$", log):
-        words = match.group(1).split()
-        try:
-            row = [float(word) for word in words]
-        except ValueError:
-            raise SamplerError(f"'{match.group(0).strip()}' does not hold numbers") from None
-        if len(row) != 5 or not all(math.isfinite(value) for value in row):
-            raise SamplerError(f"'{match.group(0).strip()}' does not hold five finite numbers")
-        rows.append(row)
-    return rows
+    """Return the stress deck's rows: device index, largest |vgs|, |vgd|, |vds| and gate to body."""
+    try:
+        return tagged_rows(log, "stress_row", 5)
+    except BlockError as problem:
+        raise SamplerError(str(problem)) from None
 
 
 def gate_drive(table, vdd):
