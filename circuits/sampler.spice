@@ -71,15 +71,21 @@ xboost ctop cbot cap_cmim w=26u l=26u
 cboostsub cbot vss 20f
 
 * recharge to vdd whenever the gate line is low; its n-well on ctop, which never falls below vdd
+* 2 um recharges the 1 pF in a few nanoseconds, well within a hold of ten clocks; a wider
+* device would only add junction to ctop, which lowers the boost
 xcharge ctop gate vdd ctop sg13_lv_pmos w=2u l=0.13u
-* cbot to vss in hold
+* cbot to vss in hold, sized like xcharge for the same recharge
 xground cbot hold vss vss sg13_lv_nmos w=2u l=0.13u
 * cbot to vin while boosted, driven by the gate line, so its gate-source voltage is the boost
+* 4 um, twice xground: it carries cbot's charge at the start of every 83 ns track, when the
+* gate line must rise before the segments can follow vin
 xinput cbot gate vin vss sg13_lv_nmos w=4u l=0.13u
 
 * ctop onto the gate line through a PMOS in a ctop well; its gate x sits on vdd in hold and
 * follows cbot while tracking, so that no oxide sees more than vdd
+* 4 um like xinput, because it charges the gate line and the segments' 32 um of gate from ctop
 xpass gate x ctop ctop sg13_lv_pmos w=4u l=0.13u
+* x carries only xpass's gate, so xrelease, xkick and xfollow stay near minimum
 xrelease x trackraw vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 * pulls x onto cbot at the start of a track, while cbot is still at 0
 xkick x trackraw cbot vss sg13_lv_nmos w=0.5u l=0.13u
@@ -137,10 +143,13 @@ xliftgate gateon convdly liften vdd vss sampler_nor2
 xliftinv liften liftenb vdd vss sampler_inv
 xconvdly1 conv convdlyb vdd vss sampler_inv
 xconvdly2 convdlyb convdly vdd vss sampler_inv
+* the line drives 38 fF of MIM within the gate line's 1 ns fall; a transmission gate passes vin
+* over the whole range, its PMOS twice the NMOS for equal strength
 xliftn lift liften vin vss sg13_lv_nmos w=2u l=0.13u
 xliftp lift liftenb vin vdd sg13_lv_pmos w=4u l=0.13u
+* holds the line at vss while the segments track, half xliftn, since it only has to hold
 xliftgnd lift gateon vss vss sg13_lv_nmos w=1u l=0.13u
-* Metal5 plate on the driven side
+* Metal5 plate on the driven side, each plate's MIM in proportion to its segment's gate overlap
 xcomp4 bp4 lift cap_cmim w=3.48u l=3.48u
 xcomp3 bp3 lift cap_cmim w=2.44u l=2.44u
 xcomp2 bp2 lift cap_cmim w=1.72u l=1.72u
