@@ -206,8 +206,9 @@ bootstrapped sampler, and the last four rows from the review of the plan for rel
        vdd, lifts the plates back; it floats once conv is high. The model's settling run adds a
        third conversion 0.5 mV under tap 16, whose first trial counts in msb_settling
      - plate_drop_mv of sampler_clocked: +31.6, -48.5 and +44.0 mV at tt, ss_cold and ff_hot
-       (``signoff run signoff/sampler.toml``, 2026-12-26); the first trial's error at ss_cold
-       0.0005 LSB (``signoff sim signoff/urbsar.toml model --corner ss_cold``, 2026-12-26)
+       (``signoff run signoff/sampler.toml``, 2026-12-26); the first trial's error 0.041, 0.0009
+       and 0.045 LSB at tt, ss_cold and ff_hot in msb_settling (model bench, CI run of commit
+       628c222)
    * - ff_hot, vin = 0 and 1.0 V: the booster's gate line falls by vin + 0.9 vdd after the top
        plate floats, and 1 fF from it to the top plate is 1.5 LSB of offset and 1.3 LSB of gain
        error that the trim, run with the booster idle, never sees
@@ -233,4 +234,5 @@ bootstrapped sampler, and the last four rows from the review of the plan for rel
      - The switch is priced with the slope error kept, and sndr_58 holds the model's SNDR to 58 dB
        at every corner
      - sndr and sndr_58 at ss_cold: 58.56 dB with a 24.4 ps delay span, against 57.87 dB with the
-       transmission gate (``signoff sim signoff/urbsar.toml model --corner ss_cold``, 2026-12-26)
+       transmission gate (``signoff sim signoff/urbsar.toml model --corner ss_cold``, 2026-12-26),
+       and 59.03 dB with the string's larger units (CI run of commit 628c222)

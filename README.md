@@ -189,7 +189,8 @@ The bias (layout/bias.py) places its PMOS mirror in one PCell, with the core's t
 the output device as finger pairs between dummies tied to vdd. Under it, the NMOS core's 1:4
 ratio is common-centroid (two units, the diode, two units), each group ending in a dummy finger.
 The core resistor beside it is one row of four rppd units between shorted dummies, and the
-start-up devices sit apart at the right of each row. The cell is 43.1 x 24.4 um (1052 um2).
+start-up devices sit apart at the right of each row. The cell is 43.1 x 24.4 um, 1052 um2 in the
+LVS check of the CI run of commit 628c222.
 
 ![bias layout](doc/bias_layout.png)
 
