@@ -243,6 +243,16 @@ The falling gate line pushed the floating plates 70 to 340 mV below vin
    (sampler_clocked, ``signoff run signoff/sampler.toml`` on commit de7d331). The model's settling
    run starts its first trial from that drop, 0.5 mV under tap 16, and msb_settling judges it.
 
+The transmission gate already left the plates below vin at ss_cold
+   The settling run's new first trial, 0.5 mV under tap 16, read 0.298 LSB on the
+   transmission-gate sampler at ss_cold, over the 0.25 LSB row (``signoff sim signoff/urbsar.toml
+   model --corner ss_cold`` on commit 34da716 with the new settling deck, 2026-12-25). Its
+   waveform shows the top plate 107 mV low 2 ns after the sampling edge and vrefn pulled 23 mV
+   under tap 16 when conv closed the switches, so the plates had left tracking well below vin and
+   the trial came from below, as case 23 of the design review describes for the NMOS-only switch.
+   The bootstrapped sampler with its compensation line reads 0.0009 LSB there (CI run of commit
+   628c222).
+
 The discharge path's protecting device saw vin + vth from drain to source
    While tracking, the node between xprotect and xdischarge sat at vdd - vth, so xprotect saw 1.56
    to 1.74 V at tt. A PMOS now holds that node on vdd while tracking, and xprotect is four times
