@@ -116,7 +116,8 @@ fault whose layout rebuild met another at the kit's PCell library (design notes)
 gives every layout build a temporary folder of its own. The CI run of commit b3fd30e, which after
 628c222 changes the docs, one comment in the sampler's netlist and one helper shared by two layout
 scripts (with identical GDS), gave the same figures in every row and the same verdicts, in 1247 s
-and 104 CPU-minutes.
+and 104 CPU-minutes, and so did that of commit b11a18f (docs, comments in the sampler's netlist
+and a shared reader in its bench), in 1312 s and 109 CPU-minutes.
 
 ## Using it
 
